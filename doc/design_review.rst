@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Their findings F1 to F7, and cases 1 to 3 of a second reading of the plan, are kept below with the fix that the design carries and the test or run that covers each. The blocks were then built and simulated, and the changes that this forced on the plan (listed in ``doc/architecture.md``) went to one more reviewer given only the requirements and the changed plan. Its findings are in the last table. Figures are from the schematic. ``signoff`` figures name the bench and corner, and block figures name the deck or make target.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - F1
+     - A PMOS column fed from ``vdd`` has its VGS = 0 setter saturated while every copier sees one step of VDS, so every copy sits about 11 mV above its tap.
+     - blocks threshold_error
+     - NMOS column anchored at ``vss``: the setter sees VGS = 0 and the same one-step VDS as every follower. The top device (gate on t17) is scaled to about (1 - exp(-s)) of a follower so that its saturated current matches.
+     - ``make copier-sweep`` (``doc/copier_sweep.md``): copy less tap -0.23 mV worst at tt, 27 C and +0.03 mV at 0 C, but -8.4 mV at 70 C from deep n-well leakage (open, see R-leak).
+   * - F2
+     - The ladder and the copies cannot follow ``v2`` when cold or on the fast ramp, so the selected copy lies below ``vdd/D`` when the comparator starts and ``pg`` rises with ``out2``.
+     - blocks function at 0 C and the fast rows
+     - Not fixed. Graded MIM capacitors on the ladder (47 pF) brought t9 only to 60 % at 0.846 V on the fast ramp at tt and cost the reference its start-up at ss, 0 C. The ladder current cannot be sized at ss, 0 C because the reference must carry it at ff, 70 C. A start-up hold on ``pg`` until the copies have settled is the next step.
+     - ``startup`` bench (t9, t16, s0, s7 settled shares) and ``ramp_slow`` (``t9_lag_mv``, ``s0_lag_mv``) at every corner; ``ramp_fast`` pg_low_fast. Figures in ``signoff/pending``.
+   * - F3
+     - The input divider loses its ratio on the slow ramp when slow and cold.
+     - blocks threshold_error at ss, 0 C
+     - Kit MIM capacitors across the halves in the ratio 3 : 13, plus a MIM from ``vdd`` to each internal node for its well charge; every well junction is modelled.
+     - ``ramp_slow`` prints ``vdiv_ratio_error_pct`` at 0.9 V, code 0. Divider alone within 0.11 % at tt; with the comparator on ``vdiv`` it is 1.2 % high at tt because the input pair pushes about 60 fC into ``vdiv`` (open, see R-kick).
+   * - F4
+     - ``v2`` = 0.600 V is not the reference's zero-TC point, which adds a PTAT term of 0.4 to 0.9 mV/C.
+     - blocks drift
+     - ``v2`` set at the zero-TC point of the 2T core with one stacked copy (0.3375 V), D = 16/3 follows from it.
+     - ``make ref-tc`` (``doc/ref_tc.md``): box drift of ``v2`` 0.043, 0.029 and 0.074 mV/C at tt, ss and ff; spread 1.5 % over corners and 0 to 70 C.
+   * - F5
+     - The comparator's delay on the ramp is 10 to 25 mV at ``vdd`` and moves with temperature.
+     - risks threshold_error and drift, blocks model
+     - Tail from copies of the reference's diode current; the model's offset will be measured on the same ramp. The delay at ss, 0 C is still 32 mV at ``vdd`` for code 4.
+     - ``make cmp-delay`` (``doc/cmp_delay.md``): trip error +6.8 mV at ``vdd`` at tt, 27 C, +32 mV at ss, 0 C.
+   * - F6
+     - The edge and early-output benches can pass a failing part (chatter below half supply, false edges below 0.2 V, an early release inside the window).
+     - benches measure the wrong thing
+     - Edges are crossings of ``vdd(t)/2`` with hysteresis at 0.3 and 0.7 ``vdd(t)``, counted while ``vdd(t)`` is at least 0.3 V. The early window ends at 0.94 of the nominal threshold.
+     - ``tests/test_measure.py``: chatter at 0.9 V on a 1.95 V ramp counts 3, ``pg`` at 60 mV with ``vdd`` at 80 mV counts 0, a code 0 release at 0.80 V gives an early output of 0.80 to 0.85 V.
+   * - F7
+     - The VGS = 0 column grows forty-fold at ff, 70 C and misses the 40 nW stretch row.
+     - stretch only
+     - Not met: VGS = 0 currents spread about 10^4 between ss, 0 C and ff, 70 C in this kit. Long selector switches do not help, because an off NMOS switch with VGS below -0.17 V leaks at the junction floor whatever its length.
+     - ``power`` bench at ff_hot, 1.8 V (power_stretch).
+   * - 2.1
+     - ``pg`` is not checked between 0.94 of nominal and the actual release, so a half-open ``pg`` before a late release, or a sag after it, passes.
+     - benches measure the wrong thing
+     - The early window runs until 10 us before the release when that is later than 0.94 of nominal. After ``pg`` has settled above 0.9 ``vdd(t)``, a dip below 0.9 ``vdd(t)`` counts as a falling edge.
+     - ``tests/test_measure.py``: a code 7 release at 1.66 V with ``pg`` at 0.5 V from 1.55 V gives an early output of 0.5 V; a sag to 0.35 ``vdd`` after release counts 3 edges.
+   * - 2.2
+     - The ramp drives current through the copier's well junctions, which no netlist contains: p-wells in a deep n-well on ``vdd`` inject C dV/dt into the copies.
+     - blocks threshold_error
+     - Held, and worse than estimated (160 fF a p-well). Each follower has its own deep n-well tied to its source, so the p-well junction never moves. The deep n-well to substrate junction is in the netlist, with its drawn area.
+     - Block run with 160 fF from ``vdd`` to each copy: ``s0`` 201 mV high at 0.846 V on the slow ramp at tt, 507 mV at ss, 0 C. Without it, ``copier-sweep`` as above.
+   * - 2.3
+     - Equal-ratio MIMs cannot hold an 18-unit ladder whose taps carry well capacitance; graded MIMs need the reference to charge them.
+     - blocks the fast rows
+     - Held. Graded MIMs (1 pF plus 30 fF k(k+1)/2) were tried and removed: t9 reached 60 % at 0.846 V on the fast ramp at tt and ``v2`` start-up fell to 97.8 % at ss, 0 C. Open under F2.
+     - ``startup`` bench, ``ramp_fast``.
+
+Checks the plan left to the designers
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - check
+     - result and run
+   * - NAND pull-up against pull-down at ss, 0 C
+     - ``pgb`` stays above 0.975 ``vdd`` from 0.1 V with out2 low and out1 high, ``pg`` peaks at 0.3 mV (``tb/blocks/out_dc.spice``).
+   * - Glitch-free trip against the supply at which out1 is valid
+     - out2 trips at 0.745 to 0.752 V at tt, ss, 0 C and ff, 70 C (``tb/blocks/gfd_dc.spice``); out1 stays below 60 mV up to 0.6 V and below 1 uV from 0.6 to 0.85 V on the slow ramp (``tb/blocks/cmp_ramp.spice``).
+   * - Hysteresis and noise
+     - Hysteresis 0.45 to 0.60 mV at the input (``make cmp-delay``). ``.noise`` estimate 268 uV rms from 1 Hz to 10 kHz at tt, 27 C (``tb/blocks/cmp_noise.spice``), about half the hysteresis, so chatter from noise is not excluded.
+   * - Supply that pauses just under a threshold
+     - Held at 0.885 V for 30 ms, out1 stays at 50 nV and trips at 0.911 V once the ramp resumes (``tb/blocks/cmp_pause.spice``, tt, 27 C).
+   * - Selector leakage when hot
+     - -0.64 pA worst at ff, 70 C, against 2 nA of column current (``tb/blocks/sel_leak.spice``).
+
+Faults found while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - B1
+     - Transmission gates push 0.1 to 1 pA into each copy from the PMOS junctions, at 0.17 to 0.30 V where the PMOS never conducts.
+     - risks threshold_error at ss, 0 C
+     - NMOS pass switches only.
+     - ``tb/blocks/sel_leak.spice``: worst -8.5 fA at tt, -2.8 fA at ss, 0 C.
+   * - B2
+     - The ``pfet_01v8`` over ``pfet_01v8_lvt`` glitch-free pair trips from 0.54 V (ss, 0 C) to 0.82 V (ff, 70 C).
+     - blocks pg_low at ff, 70 C
+     - ``pfet_01v8_hvt`` pull-ups against a native-over-diode sink.
+     - ``tb/blocks/gfd_dc.spice``: 0.745 to 0.752 V.
+   * - B3
+     - ``pfet_01v8_lvt`` mismatch (10.9 mV um) makes small ladder, divider and comparator devices miss the 15 mV sigma row by themselves.
+     - blocks sigma
+     - Ladder units of 64 um^2, divider units of 240 um^2, reference as parallel units. The comparator's random offset is still 4.4 mV at the input (24 mV at ``vdd``).
+     - ``mismatch`` bench, 30 samples at tt.
+   * - R-leak
+     - Each follower's deep n-well leaks about 20 pA at 70 C and the leak accumulates up the column: copies 5.7 to 8.4 mV low at tt, 70 C.
+     - blocks drift
+     - Open. A shared deep n-well leaks ten times less, but the kit's junction diode between two signal nodes gives false operating points in ngspice.
+     - ``make copier-sweep`` at 70 C; ``drift`` bench.
+   * - R-kick
+     - The comparator's input pair couples about 2 pA into ``vsel`` before the trip (2 to 3 mV on the slow ramp, 0.2 V on the fast one) and about 60 fC into ``vdiv`` when its tail starts.
+     - risks threshold_error, blocks the fast rows with F2
+     - Open.
+     - ``make cmp-delay`` (vsel push before the edge); ``ramp_slow`` ``vdiv_ratio_error_pct``.
+   * - R-cold
+     - At ss, 0 C the comparator's tail is about 120 pA and the trip comes 32 mV late at ``vdd``.
+     - risks threshold_error, blocks drift at ss
+     - Open: a bias that does not fall ninefold from tt to ss, 0 C is needed.
+     - ``make cmp-delay``.
+
+Review of the changed plan
+--------------------------
+
+Findings of the reviewer given only the requirements and ``doc/architecture.md``.
