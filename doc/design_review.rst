@@ -133,3 +133,49 @@ Review of the changed plan
 --------------------------
 
 Findings of the reviewer given only the requirements and ``doc/architecture.md``.
+The reviewer rebuilt the blocks from the sizes in the plan, with an ideal comparator, and its rebuild matched the plan's own figures (``v2`` 0.338 V, 1.77 nA, ladder 16 pA, column 108 pA). Its figures are from that rebuild; ours are from the sign-off benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - R1
+     - On the 0.1 V/ms ramp the top device's drain follows ``vdd`` and lifts the column, which the ladder cannot pull back when cold: code 0 at 1.159 V at tt, 0 C and 1.402 V at ss, 0 C in the rebuild; with that drain held at 1.2 V code 0 trips at 0.887 V at ss, 0 C.
+     - blocks threshold_error and the step rows
+     - Open. A cascode on a steady bias above the top device, a ladder current at least the column's at every corner (same device type), and less follower gate area.
+     - ``ramp_slow``: code 0 early at tt, 0 C and ss, 0 C (threshold_error 23.2 % and 35.4 %); ``t9_lag_mv`` and ``s0_lag_mv``.
+   * - R2
+     - Deep n-well leakage drains the copies at 70 C: with the kit's ``ps2dn`` diode on every copy, code 0 trips at 843.7 mV (-6.3 %) at ss, 70 C, and code 4 drifts 0.81, 0.54 and 0.46 mV/C at ss, tt and ff. Magic extracts this diode only under the photodiode layer, so an extracted netlist would hide it.
+     - blocks threshold_error and drift
+     - Open, as R-leak. The diode stays in the schematic by hand and must be kept in the extracted runs; the summed well leakage must fall about thirty-fold, which points to a column without isolated wells.
+     - ``ramp_slow`` at 70 C (5.3 % at tt, 11.4 % at ss); ``drift``; ``make copier-sweep`` at 70 C.
+   * - R3
+     - At 10 V/ms the copies overshoot and drag ``v2`` up (0.56 V at 0.745 V at ss, 0 C), so codes release only on the 1.95 V plateau, up to 16 ms after the ramp.
+     - risks the 10 V/ms rows and CI time
+     - Open, with R1. The fast bench runs 5 ms; a release later than that counts as no edge, so it fails rather than passes.
+     - ``ramp_fast``: every code makes one edge at every corner, late at ss_cold (no code within 6 %).
+   * - R4
+     - The top device's DIBL: it carries 2.5 to 3.5 times a follower's current at 0.58 to 1.63 V against the 1.94 assumed, putting code 7 45 mV high in the rebuild and the code 6 to 7 step at 123 to 128 mV.
+     - risks threshold_error and step_max
+     - Open, with R1 (the cascode removes it). In the whole circuit code 7 is at 1.605 V at tt, 27 C.
+     - ``ramp_slow`` ``threshold_code7_v``, ``step_max_mv`` (103 mV at tt, 27 C).
+   * - R5
+     - Without the comparator, code 4 sigma is already 10.4 mV (30 seeds), so the comparator's offset sigma must stay under about 2 mV at the input.
+     - risks sigma, misses sigma_stretch
+     - Open. The comparator's offset is 4.4 mV today (B3).
+     - ``mismatch``: 30.1 mV.
+   * - R6
+     - At ff, 70 C the reference alone draws 29.8 nA (54 nW at 1.8 V) and the comparator copies its current.
+     - stretch only
+     - Reported as unmet.
+     - ``power`` at ff_hot, 1.8 V: 117 nW.
+   * - R7
+     - The kit's subcircuits use ``mult=`` only in the mismatch term: 204 diode units written with ``mult=204`` alone carry 6.9 pA at 0.17 V, with ``m=204`` 1.41 nA.
+     - risks every row
+     - Every parallel kit device is written with ``m=N mult=N`` together.
+     - ``make ref-tc``: ``v2`` and current as planned (337.8 mV, 1.75 nA).
