@@ -43,8 +43,8 @@ def ramp(folder):
     time = table["time"]
     figures = []
     for code in CODES:
-        vdd = table[f"v(vdd{code})"] if f"v(vdd{code})" in table else None
-        pg = table[f"v(pg{code})"] if f"v(pg{code})" in table else None
+        vdd = table.get(f"v(vdd{code})")
+        pg = table.get(f"v(pg{code})")
         if vdd is None or pg is None:
             raise MeasureError(f"ramp.txt has no supply or power-good of code {code}")
         figure = measure.code_figures(time, vdd, pg, nominal(code))
@@ -84,32 +84,32 @@ def startup(folder):
         emit(name, measure.settled_share(value, settled[probe][0]))
 
 
+def single_release(time, vdd, pg, where):
+    """Supply at the release of a code that must make exactly one edge."""
+    edges = measure.transitions(time, vdd, pg)
+    if len(edges) != 1:
+        raise MeasureError(f"code 4 makes {len(edges)} transitions {where}, not one")
+    found = measure.release(time, vdd, pg)
+    if found is None:
+        raise MeasureError(f"code 4 ends low {where}")
+    return found[1]
+
+
 def drift(folder):
     thresholds = []
     for celsius in DRIFT_TEMPERATURES:
         table = measure.read_table(folder / f"drift_{celsius}.txt", ["time", "v(vdd4)", "v(pg4)"])
-        edges = measure.transitions(table["time"], table["v(vdd4)"], table["v(pg4)"])
-        if len(edges) != 1:
-            raise MeasureError(f"code 4 makes {len(edges)} transitions at {celsius} C, not one")
-        found = measure.release(table["time"], table["v(vdd4)"], table["v(pg4)"])
-        if found is None:
-            raise MeasureError(f"code 4 is not released at {celsius} C")
-        thresholds.append(found[1])
-        emit(f"code4_threshold_{celsius}c_v", found[1])
+        threshold = single_release(table["time"], table["v(vdd4)"], table["v(pg4)"], f"at {celsius} C")
+        thresholds.append(threshold)
+        emit(f"code4_threshold_{celsius}c_v", threshold)
     span = DRIFT_TEMPERATURES[-1] - DRIFT_TEMPERATURES[0]
     emit("code4_mv_per_c", 1e3 * (max(thresholds) - min(thresholds)) / span)
 
 
 def mismatch(folder):
     table = measure.read_table(folder / "sweep.txt", ["time", "v(vdd4)", "v(pg4)"])
-    time, vdd, pg = table["time"], table["v(vdd4)"], table["v(pg4)"]
-    edges = measure.transitions(time, vdd, pg)
-    if len(edges) != 1:
-        raise MeasureError(f"code 4 makes {len(edges)} transitions in the sweep, not one")
-    found = measure.release(time, vdd, pg)
-    if found is None:
-        raise MeasureError("code 4 is not released in the sweep")
-    emit("code4_mv", 1e3 * found[1])
+    threshold = single_release(table["time"], table["v(vdd4)"], table["v(pg4)"], "in the sweep")
+    emit("code4_mv", 1e3 * threshold)
 
 
 def power(folder):
