@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sprowl.toml
 VENV := build/venv
 
-.PHONY: all deps test thresholds signoff copier-sweep ref-tc cmp-delay clean
+.PHONY: all deps models layout layout-png extracted test thresholds signoff block copier-sweep ref-tc cmp-delay mvc-trim crossings clean
 
 all: test
 
@@ -17,15 +17,53 @@ $(VENV)/.installed: requirements.txt
 
 deps: $(VENV)/.installed
 
-test: deps
+# the copier's junction model, copied from the kit under $PDK_ROOT with rs = 0
+models: build/models/sprowl_junctions.spice
+
+build/models/sprowl_junctions.spice: scripts/junctions.py
+	$(PYTHON) scripts/junctions.py
+
+# drawn blocks, from their Magic scripts; the GDS and .mag stay in build/
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := sprowl_sel sprowl_mvc sprowl_ref
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl spice/%.spice
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# the copier's junction cell must carry the wells as drawn
+build/layout/sprowl_mvc.mag: layout/sprowl_mvc.tcl spice/sprowl_mvc.spice scripts/mvc_netlist.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/sprowl_mvc.tcl > build/layout/sprowl_mvc.log 2>&1 || { tail -n 20 build/layout/sprowl_mvc.log; exit 1; }
+	$(PYTHON) scripts/mvc_netlist.py --wells build/layout/sprowl_mvc.wells
+
+# pictures of the drawn blocks for doc/, outside CI; needs a Python with the klayout module
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py
+
+# the reference's extraction with its parallel units merged, which the whole-IP rows simulate
+extracted: build/extracted_merged/sprowl_ref.spice
+
+build/extracted_merged/sprowl_ref.spice: build/layout/sprowl_ref.mag spice/sprowl_ref.spice scripts/merge_parallel.py
+	$(SIGNOFF) extract signoff/sprowl_ref.toml sprowl_ref
+	$(PYTHON) scripts/merge_parallel.py sprowl_ref
+
+test: deps models
 	$(VENV)/bin/python -m pytest -q tests
 
 # Main job: all eight codes on the 0.1 V/ms ramp at the typical corner
-thresholds: deps
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) ramp_slow --corner tt
+thresholds: deps models layout extracted
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) ramp_slow --corner tt --at temp=27
 
-signoff: deps
+signoff: deps models layout extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run $(CONFIG)
+
+# One block deck at one corner: make block DECK=tb/blocks/mvc_ramp.spice CORNER=ss TEMP=0
+CORNER ?= tt
+TEMP ?= 27
+block: deps models
+	$(VENV)/bin/python scripts/block.py $(DECK) --corner $(CORNER) --temp $(TEMP)
 
 # Recorded sweeps, outside CI. The record keeps a failed run too, with its exit status.
 RECORD = { echo "Made by \`make $@\` on the schematic netlists in spice/."; echo; \
@@ -40,6 +78,12 @@ ref-tc: deps
 
 cmp-delay: deps
 	@$(call RECORD,scripts/cmp_delay.py,cmp_delay.md)
+
+mvc-trim: deps models
+	@$(call RECORD,scripts/mvc_trim.py --extracted,mvc_trim.md)
+
+crossings: deps models
+	@$(call RECORD,scripts/crossings.py,crossings.md)
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Their findings F1 to F7, and cases 1 to 3 of a second reading of the plan, are kept below with the fix that the design carries and the test or run that covers each. The blocks were then built and simulated, and the changes that this forced on the plan (listed in ``doc/architecture.md``) went to one more reviewer given only the requirements and the changed plan. Its findings are in the last table. Figures are from the schematic. ``signoff`` figures name the bench and corner, and block figures name the deck or make target.
+The plan was reviewed before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Their findings F1 to F7, and cases 1 to 3 of a second reading of the plan, are kept below with the fix that the first build carried and the test or run that covered it. The first build's changes went to one more reviewer (R1 to R7). The first build was then reviewed as built (S1 to S9) and its changed plan read once more (T1 to T5). The second build answers those, and its plan (``doc/architecture.md``) went to a fresh reviewer given only the requirements, the plan and the kit notes (U1 to U6).
+
+The tables up to R7 describe the first build. Where the second build changed the fix, the S, T and U tables supersede them. ``signoff`` figures name the bench and corner and come from the schematic, with ``sprowl_ref``, ``sprowl_mvc`` and ``sprowl_sel`` extracted from their layouts where a table says so. Block figures name the deck or make target.
 
 Findings on the plan
 --------------------
@@ -179,3 +181,146 @@ The reviewer rebuilt the blocks from the sizes in the plan, with an ideal compar
      - risks every row
      - Every parallel kit device is written with ``m=N mult=N`` together.
      - ``make ref-tc``: ``v2`` and current as planned (337.8 mV, 1.75 nA).
+
+Review of the first build
+-------------------------
+
+The first build was simulated block by block and as the whole IP at the corners and ramp rates named in each row. Figures in the last column are from the second build: ``signoff run signoff/sprowl.toml`` (run ``full2``, with the reference, copier and selector extracted from their layouts) unless a deck or make target is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its figure
+   * - S1
+     - The taps lag low, so ``pg`` releases early when cold and at intermediate ramp rates (codes 0 to 4 at 0.78 V on 1 V/ms at tt, 27 C; codes 0 to 3 at 0.77 V on 0.1 V/ms at tt and ss, 0 C).
+     - blocks function, threshold_error, pg_low
+     - NMOS ladder and column of one device type, ratio MIMs from ``v2b`` to every tap and copy trimmed on the extracted copier (``make mvc-trim``), a second reference for ``v2b``, and a start-up hold on ``out2``. The rule that an unsettled copy lies high is met at 27 and 70 C but not when cold: the comparator's input gate takes its charge from the selected copy when the selector conducts, and the column gives it back at about 1 pA.
+     - Project rows ``rates_pg_low`` and ``rates_edges_*`` at tt and ss_cold: ``pg`` at most 1.13 mV before the release and one edge for every code at 0.3, 1 and 3 V/ms at tt and ss_cold (full2). ``ramp_slow`` prints the selected copy less its DC value at 0.94 of each threshold: +0.13 to +2.15 mV at tt, 27 C, +0.26 to +1.88 mV at tt, 70 C, +0.32 to +0.54 mV at ss, 70 C and +0.12 to +0.43 mV at ff, 70 C, but -3.5 to -5.5 mV at tt, 0 C, -1.0 to -2.6 mV at ff, 0 C and -6.8 to -9.1 mV at ss, 0 C (full2). At 0.3 V/ms, ss, 0 C, codes 3 to 7 release 4.6 to 4.8 % early, inside the 0.94 window (``signoff sim ... ramp_rates --corner ss_cold``).
+   * - S2
+     - Deep n-well leakage pulls the copies 6 to 12 mV low at 70 C (code 0 at -5.3 % at tt, -11.4 % at ss).
+     - blocks threshold_error, drift
+     - One deep n-well on ``v2b`` for every p-well, about thirty times less edge than one a follower. Its junctions are in ``sprowl_mvc_wells`` with the drawn areas, checked against the layout by ``make layout``.
+     - ``ramp_slow`` at 70 C: worst threshold error 2.43 % at tt, 70 C, 3.68 % at ss, 70 C and 0.91 % at ff, 70 C (full2).
+   * - S3
+     - ``v2`` moves 1.0 to 1.2 % between 0.846 and 1.8 V.
+     - risks threshold_error
+     - Three-unit native cascode on the top copy, gate on ``v2``.
+     - ``make ref-tc`` (``doc/ref_tc.md``): at most 0.071 % from 0.75 to 1.95 V (ff, 70 C).
+   * - S4
+     - D = 16/3 multiplies every input error by 5.3 at the supply.
+     - risks drift, sigma
+     - ``v2`` = 0.500 V from two stacked native copies, D = 3.6 (18 divider units tapped at 5).
+     - ``make ref-tc``: 500.22 mV at tt, 27 C, box drift 0.021, 0.023 and 0.012 mV/C at tt, ss and ff.
+   * - S5
+     - The comparator's offset (4.4 mV at the input) misses the sigma row by itself.
+     - blocks sigma
+     - NMOS input pair of 20 um^2 a side with native cascodes and long current-source loads. An 80 um^2 pair gave 1.46 mV but pulled the copies low at power-up (S1).
+     - ``tb/blocks/cmp_mismatch.spice`` (30 seeds, tt): 2.20 mV at the input. ``mismatch``: 11.0 mV over 30 samples at tt with the drawn blocks extracted (full2), 7.7 mV with the copier and reference as schematic (full1); the 8 mV stretch row is missed.
+   * - S6
+     - The comparator's delay at ss, 0 C (+6.06 mV at the input) breaks the ss drift row by itself.
+     - blocks drift at ss
+     - A ramp-lead path mirrors the current of a small MIM on ``vdiv`` into the first stage, which cancels most of the lag at every corner.
+     - ``make cmp-delay`` (``doc/cmp_delay.md``): +0.09 to +1.28 mV at the input over tt, ss and ff, 0 to 70 C; +1.28 mV at ss, 0 C.
+   * - S7
+     - Below 0.6 V the selector is off and the comparator charges the floating ``vsel`` to 0.4 to 0.5 V.
+     - blocks function when cold
+     - ``nfet_01v8_lvt`` selector switches, which conduct from about 0.45 V, before the comparator is biased at about 0.7 V, and an input pair in the substrate. The charge that the input gate takes from the copy is what remains (S1).
+     - ``ramp_slow`` at ss_cold: all 8 codes released, ``pg`` at most 0.45 mV before release.
+   * - S8
+     - The measurements passed some failing waveforms (``pg`` stuck at 0.75 ``vdd``, chatter within 100 mV of the release on 10 V/ms, slips of the start-up share, a log with neither marker, an unchecked corner substitution, a waveform that stops early).
+     - benches measure the wrong thing
+     - ``pg`` must settle above 0.9 ``vdd``; the early window ends where the final edge begins; known-answer start-up shares; logs and corners checked; a table must reach its stop time.
+     - ``tests/test_measure.py``, ``tests/test_post.py``, ``tests/test_post_startup.py``, ``tests/test_block.py``: one case each that the slip fails.
+   * - S9
+     - ``make thresholds`` ended with an error and ran 0 and 70 C too; block decks hard-wired the kit and tt; the ramp benches reached their operating point through the transient fallback; the README lacked pins, codes, range and an example.
+     - set-up and use
+     - ``make thresholds`` runs tt, 27 C only and exits 0 when the IP works; ``scripts/block.py`` writes each block deck's corner from ``$PDK_ROOT``; the ramp benches start from 0 V with ``uic``; README sections added.
+     - The README's two commands in a fresh clone with an empty HOME (see the closing record of this build); ``tests/test_block.py``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its figure
+   * - T1
+     - At ss, 0 C a copy that start-up leaves high drains only through the setter, about 0.5 ms a stage, so the threshold is whatever start-up left.
+     - blocks threshold_error, drift at ss
+     - The ratio MIMs set what start-up leaves. It is budgeted by the copy lag that ``ramp_slow`` prints at 0.94 of each threshold.
+     - ``ramp_slow``, copy less DC at 0.94 of each threshold: +0.13 to +2.15 mV at tt, 27 C, +0.26 to +1.88 mV at tt, 70 C, +0.32 to +0.54 mV at ss, 70 C and +0.12 to +0.43 mV at ff, 70 C, but -3.5 to -5.5 mV at tt, 0 C, -1.0 to -2.6 mV at ff, 0 C and -6.8 to -9.1 mV at ss, 0 C (full2).
+   * - T2
+     - A shared deep n-well pushes its charge into the copies as its node comes up, unless that node follows the copies.
+     - blocks the ramp-rate rows
+     - The deep n-well is on ``v2b``, a reference that rises with the taps, and every p-well's share of it is in the ratio MIMs.
+     - ``rates_pg_low``: ``pg`` at most 1.13 mV before the release and one edge for every code at 0.3, 1 and 3 V/ms at tt and ss_cold (full2).
+   * - T3
+     - Capacitors hung on ``v2`` must be charged by about 80 pA at ss, 0 C, and a late ``v2`` drags every copy low.
+     - blocks startup, the fast rows
+     - The MIMs and the deep n-well hang on ``v2b`` from a second reference; ``v2`` carries the ladder and one gate. The hold on ``out2`` runs from ``vbb``.
+     - ``startup`` at 1, 3 and 10 V/ms: ``v2`` at 0.846 V on 10 V/ms is 128 % of its DC value at tt, 111 % at ss_cold and 100.1 % at ff_hot, and ``v2b`` when ``out2`` rises is 111, 128 and 100 % (full2): late, never low.
+   * - T4
+     - A smaller D barely shortens the comparator's ramp delay; larger matched devices lengthen it.
+     - risks drift at ss
+     - The ramp-lead path (S6), and the matched devices kept small (20 um^2).
+     - ``make cmp-delay`` with the final devices at tt, ss and ff, 0 and 70 C: at most +4.6 mV at ``vdd`` (ss, 0 C).
+   * - T5
+     - The hysteresis (0.55 mV) was twice the input noise, so a supply resting at the trip chatters.
+     - risks the edge rows in silicon
+     - Bump-steered latch: 2.53 mV of hysteresis at tt, 27 C, 2.71 mV at ss, 0 C, against 262 and 268 uV rms of input noise (``tb/blocks/cmp_dc.spice``, ``tb/blocks/cmp_noise.spice``).
+     - ``stall`` bench (seeded ``trrandom`` at the comparator's input, supply held 2 mV past the code 4 trip for about 7 ms): one edge at tt, ss_cold and ff_hot (``signoff sim ... stall`` at each corner, extracted).
+
+Review of the second build's plan
+---------------------------------
+
+A fresh reviewer read ``doc/architecture.md`` with the requirements and the kit notes only, rebuilt blocks from the plan's sizes and simulated them. Its rebuilds of the ladder, column and divider matched the plan's currents within 2 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its figure
+   * - U1
+     - By hand: the start-up hold shrinks from 0.4 ms at ss, 0 C to 10 us at tt, 27 C faster than ``v2b``'s charging time, so on 10 V/ms at tt the comparator could see copies below 65 % and trip near 0.85 V.
+     - would block pg_low_fast
+     - None needed in the simulated IP: on fast ramps the copies run high, not low (t9 and s7 10 % above DC at 0.846 V on 10 V/ms at tt, ``startup``), and every code releases late.
+     - ``ramp_fast`` and ``rates_pg_low`` at every corner: ``pg`` at most 3.0 mV before the release at every corner (full2); at ss_cold the references overshoot and code 7 releases 6.1 ms after the start of the ramp, so the bench runs 15 ms (``signoff sim ... ramp_fast --corner ss_cold``).
+   * - U2
+     - Code 4 drift exceeds 0.35 mV/C at tt and ss from the copier (cold copies pulled low by the comparator's gate) and the divider's n-well leakage (late at 70 C) alone.
+     - blocks drift
+     - Open, as the reviewer found. Four attempts are recorded in ``doc/notes.md``.
+     - ``drift``: 0.51 mV/C at tt, 0.81 at ss_cold and 0.24 at ff_hot with the drawn blocks extracted (full2); 0.25 mV/C at tt with every block as schematic (``signoff sim ... drift --corner tt --schematic``).
+   * - U3
+     - ``pg`` follows ``vdd`` to 0.2 to 0.3 V through a short lvt output pull-up.
+     - would block pg_low
+     - Already so: the output inverter's pull-up is ``pfet_01v8_lvt`` W = 0.42 um, L = 2 um over a 4 um lvt pull-down, as the reviewer proposes.
+     - ``ramp_slow`` pg_low_slow: 29 mV at ff_hot, 0.87 mV at tt.
+   * - U4
+     - The rebuilt reference core gives 77 to 115 pA instead of 0.98 nA and drifts 2.5 % at ss.
+     - would risk drift and threshold_error
+     - The rebuild left out the two stacked copies and the cascode that set the current and the zero-TC point; the plan now names them. The built reference measures as planned.
+     - ``make ref-tc``: 0.967 nA at tt, 27 C, box drift 0.023 mV/C at ss, ``v2`` within 0.52 % over corners and 0 to 70 C.
+   * - U5
+     - Power at ff, 70 C is far above 40 nW (divider alone 15 nA).
+     - stretch only
+     - Not met. The references and the divider grow about 20 times from tt, 27 C to ff, 70 C.
+     - ``power`` at ff_hot, 1.8 V: 264 nW (full2).
+   * - U6
+     - The mismatch row's sweep sees only the ladder and ``v2``, not the ratio MIMs and the second reference.
+     - verification gap
+     - The mismatch bench is not a DC sweep: it is the whole IP on a 0.01 V/ms transient through the code 4 window, so both references, the ratio capacitors (whose kit model carries its own mismatch term) and the comparator take part.
+     - ``mismatch``: 11.0 mV over 30 samples at tt with the drawn blocks extracted (full2), 7.7 mV with the copier and reference as schematic (full1); the 8 mV stretch row is missed.

@@ -1,112 +1,144 @@
 #!/usr/bin/env python3
-"""v2 and vb of sprowl_ref over 0 to 70 C at tt, ss and ff, loaded by the copier and the selector."""
+"""v2 of sprowl_ref over 0 to 70 C and over the supply at tt, ss and ff, from tb/blocks/ref_dc.spice."""
 
-import argparse
-import os
-import subprocess
+import contextlib
+import io
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = ["tt", "ss", "ff"]
-TEMPS = np.arange(0.0, 70.1, 5.0)
-V2_NOMINAL = 0.3375
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tb" / "blocks" / "ref_dc.spice"
+CASES = (("tt", 27), ("ss", 0), ("ff", 70))
+TEMPS = tuple(range(0, 71, 5))
+SUPPLIES = (0.75, 0.846, 0.9, 1.3, 1.8, 1.95)
+V2_NOMINAL_MV = 500.0
+
+# ngspice falls back to a transient operating point without failing the run
+LOG_MARKERS = ("stepping failed", "transient op")
 
 
-class SimError(RuntimeError):
+class SweepError(RuntimeError):
     pass
 
 
-def deck(corner, ref_file, data_file):
-    taps = " ".join(f"v(xmvc.t{k})={V2_NOMINAL * k / 18:.5f}" for k in range(1, 18))
-    return f"""* sprowl_ref over temperature, {corner}
-.lib {KIT} {corner}
-.include {ref_file}
-.include {ROOT}/spice/sprowl_mvc.spice
-.include {ROOT}/spice/sprowl_sel.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-
-vdd vdd 0 1.8
-xref vdd 0 v2 vb sprowl_ref
-xmvc vdd 0 v2 s0 s1 s2 s3 s4 s5 s6 s7 sprowl_mvc
-xsel vdd 0 vdd 0 0 s0 s1 s2 s3 s4 s5 s6 s7 vsel sprowl_sel
-cin vsel 0 5f
-.nodeset v(v2)={V2_NOMINAL} v(vb)=0.176 {taps}
-
-.control
-set num_threads=1
-set wr_singlescale
-dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}
-wrdata {data_file} v(v2) v(vb)
-.endc
-.end
-"""
+def supply_figure(supply):
+    return "v2_" + f"{supply:g}".replace(".", "v") + "_mv"
 
 
-def run_corner(corner, ref_file, workdir):
-    data_file = os.path.join(workdir, f"ref_tc_{corner}.txt")
-    deck_file = os.path.join(workdir, f"ref_tc_{corner}.spice")
-    with open(deck_file, "w") as f:
-        f.write(deck(corner, ref_file, data_file))
-    result = subprocess.run(["ngspice", "-b", deck_file], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimError(f"{corner}: ngspice exited with {result.returncode}")
-    # a failed operating point falls back silently to a transient one
-    for marker in ("Transient op", "gmin stepping failed", "source stepping failed", "Error"):
-        if marker.lower() in log.lower():
-            raise SimError(f"{corner}: '{marker}' in the ngspice log")
-    if not os.path.exists(data_file):
-        raise SimError(f"{corner}: no data written")
-    data = np.loadtxt(data_file, ndmin=2)
-    if data.shape != (len(TEMPS), 3) or not np.all(np.isfinite(data)):
-        raise SimError(f"{corner}: expected {len(TEMPS)} rows of temp, v2, vb, got {data.shape}")
-    if not np.allclose(data[:, 0], TEMPS):
-        raise SimError(f"{corner}: temperature points differ from the sweep")
-    return data
+def temperature_curve(found):
+    """(temperatures, v2 in mV) from the v2_tN figures; every point of the sweep must be there."""
+    missing = [t for t in TEMPS if f"v2_t{t}" not in found]
+    if missing:
+        raise SweepError(f"no v2 at {', '.join(str(t) for t in missing)} C")
+    return list(TEMPS), [found[f"v2_t{t}"] for t in TEMPS]
 
 
-def box_drift_mv_per_c(temp, value):
-    return (value.max() - value.min()) / (temp.max() - temp.min()) * 1e3
+def box_drift_mv_per_c(temps, values):
+    if len(temps) != len(values) or len(temps) < 2:
+        raise SweepError("a box drift needs at least two temperatures, one value each")
+    span = max(temps) - min(temps)
+    if span <= 0:
+        raise SweepError("a box drift needs two different temperatures")
+    return (max(values) - min(values)) / span
+
+
+def at_temperature(temps, values, temp):
+    """v2 at temp, linear between sweep points."""
+    points = sorted(zip(temps, values))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= temp <= t1:
+            return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
+    raise SweepError(f"{temp} C is outside the sweep")
+
+
+def line_error_pct(by_supply, reference=1.8):
+    """Largest |v2 / v2(reference) - 1| in %, with the supply where it occurs."""
+    if reference not in by_supply:
+        raise SweepError(f"no v2 at the reference supply {reference} V")
+    base = by_supply[reference]
+    if base <= 0:
+        raise SweepError(f"v2 at {reference} V is {base} mV")
+    worst = max(by_supply, key=lambda supply: abs(by_supply[supply] / base - 1))
+    return abs(by_supply[worst] / base - 1) * 100, worst
+
+
+def line(found):
+    missing = [s for s in SUPPLIES if supply_figure(s) not in found]
+    if missing:
+        raise SweepError(f"no v2 at {', '.join(f'{s:g}' for s in missing)} V")
+    return {s: found[supply_figure(s)] for s in SUPPLIES}
+
+
+def check_case(corner, temp, found):
+    """The operating point must sit on the temperature curve, or the corner's .temp did not take."""
+    for name in ("v2_mv", "core_na"):
+        if name not in found:
+            raise SweepError(f"{corner}, {temp} C: no figure {name}")
+    temps, values = temperature_curve(found)
+    expected = at_temperature(temps, values, temp)
+    if abs(found["v2_mv"] - expected) > 0.05:
+        raise SweepError(f"{corner}, {temp} C: v2 at the operating point is {found['v2_mv']:.3f} mV, "
+                         f"the sweep gives {expected:.3f} mV there")
+
+
+def run_case(corner, temp):
+    found = block.run(DECK, corner, temp)
+    log = (ROOT / "build" / "blocks" / DECK.stem / f"{corner}_{temp:g}" / "run.log").read_text().lower()
+    for marker in LOG_MARKERS:
+        if marker in log:
+            raise SweepError(f"{corner}, {temp} C: '{marker}' in the ngspice log")
+    check_case(corner, temp, found)
+    return found
+
+
+def report(results):
+    rows = []
+    every = []
+    for corner, temp in CASES:
+        found = results[(corner, temp)]
+        temps, values = temperature_curve(found)
+        every += [(v, corner, t) for t, v in zip(temps, values)]
+        rows.append((corner, temp, found, temps, values))
+
+    out = ["# Reference over temperature and supply", "",
+           "sprowl_ref alone, from `tb/blocks/ref_dc.spice` through `scripts/block.py`: a DC sweep from 0 to 70 C "
+           "in 5 C steps at 1.8 V at each corner, and v2 at six supplies at the corner's own temperature.", "",
+           "| corner | v2 at 0 C (mV) | v2 at 27 C (mV) | v2 at 70 C (mV) | box drift (mV/C) | core current (nA) |",
+           "|---|---|---|---|---|---|"]
+    for corner, temp, found, temps, values in rows:
+        out.append(f"| {corner} | {values[0]:.2f} | {at_temperature(temps, values, 27):.2f} | {values[-1]:.2f} "
+                   f"| {box_drift_mv_per_c(temps, values):.4f} | {found['core_na']:.3g} at {temp} C |")
+    out += ["", "| corner, temperature | " + " | ".join(f"{s:g} V" for s in SUPPLIES) + " | worst against 1.8 V |",
+            "|---|" + "---|" * (len(SUPPLIES) + 1)]
+    for corner, temp, found, temps, values in rows:
+        by_supply = line(found)
+        error, worst = line_error_pct(by_supply)
+        out.append(f"| {corner}, {temp} C | " + " | ".join(f"{by_supply[s]:.2f}" for s in SUPPLIES)
+                   + f" | {error:.3f} % at {worst:g} V |")
+    typical = results[("tt", 27)]["v2_mv"]
+    low = min(every)
+    high = max(every)
+    out += ["", f"v2 at tt, 27 C is {typical:.2f} mV ({(typical / V2_NOMINAL_MV - 1) * 100:+.2f} % from "
+            f"{V2_NOMINAL_MV:.1f} mV). Over the three corners and 0 to 70 C it spans {low[0]:.2f} mV "
+            f"({low[1]}, {low[2]} C) to {high[0]:.2f} mV ({high[1]}, {high[2]} C), "
+            f"{high[0] - low[0]:.2f} mV or {(high[0] - low[0]) / typical * 100:.2f} % of the typical value."]
+    return "\n".join(out)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ref", default=os.path.join(ROOT, "spice", "sprowl_ref.spice"))
-    args = parser.parse_args()
-
-    with tempfile.TemporaryDirectory(prefix="ref_tc_") as workdir:
-        try:
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                results = dict(zip(CORNERS, pool.map(lambda c: run_corner(c, args.ref, workdir), CORNERS)))
-        except SimError as err:
-            print(f"ref_tc: {err}", file=sys.stderr)
-            return 1
-
-    at = lambda data, t, col: float(np.interp(t, data[:, 0], data[:, col]))
-    v2_typ = at(results["tt"], 27, 1)
-    print("# Reference over temperature")
-    print()
-    print("sprowl_ref at 1.8 V, loaded by sprowl_mvc and sprowl_sel (code 4), DC sweep 0 to 70 C in 5 C steps.")
-    print()
-    print("| corner | v2 at 0 C (mV) | v2 at 27 C (mV) | v2 at 70 C (mV) | vb at 27 C (mV) | v2 at 27 C vs tt (%) | box drift of v2 (mV/C) |")
-    print("|---|---|---|---|---|---|---|")
-    every = []
-    for corner in CORNERS:
-        data = results[corner]
-        every.append(data[:, 1])
-        print(f"| {corner} | {at(data, 0, 1) * 1e3:.2f} | {at(data, 27, 1) * 1e3:.2f} | {at(data, 70, 1) * 1e3:.2f} "
-              f"| {at(data, 27, 2) * 1e3:.2f} | {(at(data, 27, 1) / v2_typ - 1) * 100:+.2f} "
-              f"| {box_drift_mv_per_c(data[:, 0], data[:, 1]):.3f} |")
-    every = np.concatenate(every)
-    print()
-    print(f"v2 at tt, 27 C is {(v2_typ / V2_NOMINAL - 1) * 100:+.2f} % from {V2_NOMINAL * 1e3:.1f} mV. "
-          f"Over the three corners and 0 to 70 C it spans {every.min() * 1e3:.2f} to {every.max() * 1e3:.2f} mV "
-          f"({(every.max() - every.min()) / v2_typ * 100:.2f} % of the typical value).")
+    # the runner's progress notes go to stderr; keep them out of the record unless a run fails
+    notes = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(notes), ThreadPoolExecutor(max_workers=3) as pool:
+            found = list(pool.map(lambda case: run_case(*case), CASES))
+    except (block.DeckError, SweepError, OSError) as error:
+        print(notes.getvalue() + f"ref_tc: {error}", file=sys.stderr)
+        return 1
+    print(report(dict(zip(CASES, found))))
     return 0
 
 

@@ -9,43 +9,30 @@ xinv1n code1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xinv2p code2b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv2n code2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* NMOS switches only. The copies sit at 0.17 to 0.30 V, where a PMOS with its
+* NMOS switches only. The copies sit at 0.25 to 0.44 V, where a PMOS with its
 * body at vdd never conducts, yet its junctions push up to 1 pA into each copy
-* at ss 0 C. Every off switch has VGS below -0.17 V, so minimum length costs no
-* leakage and keeps the channel charge small.
+* at ss 0 C. Low-threshold switches conduct from a lower supply, so vsel is
+* driven before the comparator starts. Every off switch has VGS below -0.25 V,
+* so minimum length costs no leakage and keeps the channel charge small.
 
 * level 1, code0
-xl1s0 tap0 code0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s1 tap0 code0 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s2 tap1 code0b s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s3 tap1 code0 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s4 tap2 code0b s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s5 tap2 code0 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s6 tap3 code0b s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1s7 tap3 code0 s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s0 tap0 code0b s0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s1 tap0 code0 s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s2 tap1 code0b s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s3 tap1 code0 s3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s4 tap2 code0b s4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s5 tap2 code0 s5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s6 tap3 code0b s6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1s7 tap3 code0 s7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level 2, code1
-xl2t0 pair0 code1b tap0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2t1 pair0 code1 tap1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2t2 pair1 code1b tap2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2t3 pair1 code1 tap3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2t0 pair0 code1b tap0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2t1 pair0 code1 tap1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2t2 pair1 code1b tap2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2t3 pair1 code1 tap3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level 3, code2
-xl3p0 vsel code2b pair0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl3p1 vsel code2 pair1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* n-well of the inverters, at vdd
-xnwell vss vdd sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
-
-* estimated wire loads
-cw_code0b code0b vss 0.5f
-cw_code1b code1b vss 0.3f
-cw_code2b code2b vss 0.2f
-cw_tap0 tap0 vss 0.2f
-cw_tap1 tap1 vss 0.2f
-cw_tap2 tap2 vss 0.2f
-cw_tap3 tap3 vss 0.2f
-cw_pair0 pair0 vss 0.3f
-cw_pair1 pair1 vss 0.3f
+xl3p0 vsel code2b pair0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3p1 vsel code2 pair1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sprowl_sel

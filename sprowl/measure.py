@@ -11,18 +11,26 @@ SETTLED_FRACTION = 0.9
 HALF = 0.5
 VDD_COUNT_MIN = 0.3
 
-# Early-output window: until 0.94 of the nominal threshold, or until shortly before the
-# release if that comes later, so that a half-open output just before a late release is seen
+# Early-output window
 EARLY_FRACTION = 0.94
-EDGE_ALLOWANCE = 10e-6
+LOW_FRACTION = 0.1
+LOW_FLOOR = 0.1
+
+# Supply levels between which a ramp's rate is taken
+RATE_FROM = 0.2
+RATE_TO = 0.6
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns=None):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns=None, stop=None, step=None):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With stop given, the first column (time, or v-sweep for a dc sweep) must reach stop less at
+    most one output step, so that a run cut short fails here.
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -43,16 +51,33 @@ def read_table(path, columns=None):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     table = {name: data[:, index] for index, name in enumerate(header)}
-    for name in columns or []:
+    require(table, path, columns or [])
+    if stop is not None:
+        check_stop(path, data[:, 0], stop, step)
+    return table
+
+
+def require(table, path, columns):
+    for name in columns:
         if name not in table:
             raise MeasureError(f"{path}: no column {name}")
-    return table
+
+
+def check_stop(path, scale, stop, step):
+    """Fail unless the scale reaches stop, less at most one output step."""
+    if step is None or step <= 0:
+        raise MeasureError(f"{path}: the stop check needs a positive output step")
+    last = float(scale[-1])
+    if stop - last > step * (1 + 1e-6):
+        raise MeasureError(f"{path}: ends at {last:.6g}, expected {stop:.6g}")
 
 
 def _check(time, *signals):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2:
         raise MeasureError("a waveform needs at least two points")
+    if not np.all(np.isfinite(time)):
+        raise MeasureError("a time value is not finite")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
     arrays = []
@@ -72,15 +97,8 @@ def _interpolate(x0, x1, y0, y1, y):
     return x0 + (x1 - x0) * (y - y0) / (y1 - y0)
 
 
-def transitions(time, vdd, pg):
-    """Power-good transitions across half supply, with hysteresis.
-
-    A rising transition is counted when pg goes above 0.7 vdd(t), a falling one when it goes below
-    0.3 vdd(t). Once pg has settled above 0.9 vdd(t), a dip below 0.9 vdd(t) counts as a falling
-    transition too, so that a release that sags and recovers is not taken for one clean edge.
-    Nothing is counted while vdd(t) is below 0.3 V, where pg may sit at tens of millivolts.
-    Returns the list of (time, direction) with direction +1 or -1.
-    """
+def _edges(time, vdd, pg):
+    """Edge list and whether pg ends settled above 0.9 vdd(t)."""
     time, vdd, pg = _check(time, vdd, pg)
     edges = []
     high = False
@@ -100,15 +118,35 @@ def transitions(time, vdd, pg):
                 edges.append((t, -1))
             elif output > SETTLED_FRACTION * supply:
                 settled = True
-    return edges
+
+    # a last rise that never settles is no edge, so a half-open pg shows as too few edges
+    if high and not settled:
+        edges.pop()
+    return edges, high and settled
+
+
+def transitions(time, vdd, pg):
+    """Power-good transitions across half supply, with hysteresis.
+
+    A rising transition is counted when pg goes above 0.7 vdd(t), a falling one when it goes below
+    0.3 vdd(t). Once pg has settled above 0.9 vdd(t), a dip below 0.9 vdd(t) counts as a falling
+    transition too, so that a release that sags and recovers is not taken for one clean edge. A
+    rise at the end of the run that never settles above 0.9 vdd(t) is not counted. Nothing is
+    counted while vdd(t) is below 0.3 V, where pg may sit at tens of millivolts.
+    Returns the list of (time, direction) with direction +1 or -1.
+    """
+    return _edges(time, vdd, pg)[0]
 
 
 def release(time, vdd, pg):
-    """Time and supply of the last rising crossing of vdd(t)/2 by pg, or None if pg ends low."""
+    """Time and supply of the last rising crossing of vdd(t)/2 by pg.
+
+    None unless pg ends settled above 0.9 vdd(t).
+    """
     time, vdd, pg = _check(time, vdd, pg)
-    above = pg > HALF * vdd
-    if not above[-1]:
+    if not _edges(time, vdd, pg)[1]:
         return None
+    above = pg > HALF * vdd
     low = np.nonzero(~above)[0]
     if len(low) == 0:
         raise MeasureError("pg is above half supply from the first point")
@@ -120,22 +158,61 @@ def release(time, vdd, pg):
     return t, supply
 
 
+def edge_start(time, vdd, pg, before):
+    """Time at which the final rising edge before `before` begins.
+
+    The final edge leaves the low band (pg at or below 0.1 vdd(t) or 100 mV, whichever is higher)
+    at the last low sample before `before`. It begins at the foot of the rise through that sample,
+    the nearest earlier sample below which pg does not rise.
+    """
+    time, vdd, pg = _check(time, vdd, pg)
+    low = (pg <= np.maximum(LOW_FRACTION * vdd, LOW_FLOOR)) & (time < before)
+    found = np.nonzero(low)[0]
+    if len(found) == 0:
+        raise MeasureError("pg is never low before its release")
+
+    # walk down the edge, or its own lower part would count as early output
+    index = found[-1]
+    while index > 0 and pg[index - 1] < pg[index]:
+        index -= 1
+    return float(time[index])
+
+
 def early_output(time, vdd, pg, nominal):
     """Highest pg from the start until the selected threshold.
 
-    The window ends when vdd first reaches 0.94 of the nominal threshold, or EDGE_ALLOWANCE before
-    the release if that is later. With no release the whole waveform is the window.
+    The window ends when vdd first reaches 0.94 of the nominal threshold, or where the final
+    rising edge begins if that is later. With no release the whole waveform is the window.
     """
     time, vdd, pg = _check(time, vdd, pg)
-    reached = np.nonzero(vdd >= EARLY_FRACTION * nominal)[0]
-    end = time[reached[0]] if len(reached) else time[-1]
     found = release(time, vdd, pg)
-    if found is None:
+    reached = np.nonzero(vdd >= EARLY_FRACTION * nominal)[0]
+    if found is None or len(reached) == 0:
         end = time[-1]
     else:
-        end = max(end, found[0] - EDGE_ALLOWANCE)
+        end = max(time[reached[0]], edge_start(time, vdd, pg, found[0]))
     window = time <= end
     return float(np.max(pg[window]))
+
+
+def first_rise(time, vdd, signal):
+    """Time and supply of the first rising crossing of vdd(t)/2, counted from vdd(t) = 0.3 V."""
+    time, vdd, signal = _check(time, vdd, signal)
+    counted = np.nonzero(vdd >= VDD_COUNT_MIN)[0]
+    if len(counted) == 0:
+        raise MeasureError(f"the supply never reaches {VDD_COUNT_MIN} V")
+    start = counted[0]
+    above = signal > HALF * vdd
+    if above[start]:
+        raise MeasureError(f"the signal is above half supply when the supply reaches {VDD_COUNT_MIN} V")
+    rises = np.nonzero(above[start + 1:] & ~above[start:-1])[0]
+    if len(rises) == 0:
+        raise MeasureError("the signal never rises through half supply")
+    index = start + rises[0]
+    d0 = signal[index] - HALF * vdd[index]
+    d1 = signal[index + 1] - HALF * vdd[index + 1]
+    t = _interpolate(time[index], time[index + 1], d0, d1, 0.0)
+    return t, float(np.interp(t, time, vdd))
 
 
 def value_at_supply(time, vdd, signal, level):
@@ -149,6 +226,25 @@ def value_at_supply(time, vdd, signal, level):
         return float(signal[0])
     t = _interpolate(time[index - 1], time[index], vdd[index - 1], vdd[index], level)
     return float(np.interp(t, time, signal))
+
+
+def dc_value(supply, signal, level):
+    """Signal of a dc sweep at a supply level, interpolated between the swept points."""
+    supply, signal = _check(supply, signal)
+    if np.any(np.diff(supply) <= 0):
+        raise MeasureError("the swept supply does not rise at every point")
+    if not supply[0] <= level <= supply[-1]:
+        raise MeasureError(f"{level:.4g} V is outside the sweep, {supply[0]:.4g} to {supply[-1]:.4g} V")
+    return float(np.interp(level, supply, signal))
+
+
+def ramp_rate(time, vdd):
+    """Supply slope in V/s between its first arrivals at 0.2 V and 0.6 V."""
+    start = value_at_supply(time, vdd, time, RATE_FROM)
+    stop = value_at_supply(time, vdd, time, RATE_TO)
+    if stop <= start:
+        raise MeasureError("the supply does not ramp")
+    return (RATE_TO - RATE_FROM) / (stop - start)
 
 
 def settled_share(value, settled):
@@ -187,7 +283,7 @@ def summary(figures, nominals, tolerance=0.06, early_limit=0.1):
     result = {}
     released = 0
     errors = []
-    for code, (figure, nominal) in enumerate(zip(figures, nominals)):
+    for figure, nominal in zip(figures, nominals):
         threshold = figure["threshold"]
         if threshold is not None:
             errors.append(abs(threshold - nominal) / nominal)

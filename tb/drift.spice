@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 foreach celsius 0 10 20 30 40 50 60 70
   option temp=$celsius
-  tran 2u 21m 0 10u
+  tran 2u 21m 0 10u uic
   wrdata drift_{$celsius}.txt v(vdd4) v(pg4)
 end
 .endc

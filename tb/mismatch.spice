@@ -11,7 +11,7 @@ cl4 pg4 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5u 51m 0 20u
+tran 5u 51m 0 20u uic
 wrdata sweep.txt v(vdd4) v(pg4)
 .endc
 .end

@@ -1,11 +1,9 @@
 * sprowl_cmp with the supply pausing just under the code 0 threshold
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_ref.spice
-.include ../../spice/sprowl_div.spice
-.include ../../spice/sprowl_cmp.spice
-.include ../../spice/sprowl_out.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_ref.spice
+.include $ROOT/spice/sprowl_div.spice
+.include $ROOT/spice/sprowl_cmp.spice
+.include $ROOT/spice/sprowl_out.spice
 
 * 0.1 V/ms to 0.885 V, held for 30 ms, then on to 1.2 V
 vsup sup 0 pwl(0 0 8.85m 0.885 38.85m 0.885 41.95m 1.195)

@@ -1,34 +1,24 @@
-* sprowl_div on the 10 V/ms ramp, loaded by the comparator
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_ref.spice
-.include ../../spice/sprowl_div.spice
-.include ../../spice/sprowl_cmp.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+* sprowl_div on the 10 V/ms ramp from 0 V through 1 kOhm, vdiv loaded by 50 fF
+.include corner.spice
+.include $ROOT/spice/sprowl_div.spice
 
-* supply through 1 kOhm
-vsup sup 0 pwl(0 0 195u 1.95)
+vsup sup 0 dc 0 pwl(0 0 {vdd / 1e4} {vdd})
 rsup sup vdd 1k
-
-xref vdd 0 v2 vb sprowl_ref
 xdiv vdd 0 vdiv sprowl_div
-xcmp vdd 0 vdiv vsel vb out1 sprowl_cmp
-* vsel at code 7, so the comparator waits until 1.6 V
-vsel vsel 0 0.3
+cload vdiv 0 50f
 
 .control
 set num_threads=1
-tran 0.1u 185u 0 0.1u
-let err_pct = (v(vdiv)/v(vdd)*16/3 - 1)*100
-meas tran err_max max err_pct from=50u to=155u
-meas tran err_min min err_pct from=50u to=155u
-meas tran err_0v9 find err_pct at=90u
-meas tran err_1v3 find err_pct at=130u
-meas tran err_1v5 find err_pct at=150u
-echo "ramp_err_max_pct = $&err_max"
-echo "ramp_err_min_pct = $&err_min"
-echo "ramp_err_0v9_pct = $&err_0v9"
-echo "ramp_err_1v3_pct = $&err_1v3"
-echo "ramp_err_1v5_pct = $&err_1v5"
+tran 20n 160u 0 50n
+* ratio against 5/18, and its extremes while vdd goes from 0.75 to 1.5 V
+let ratio = (v(vdiv) / v(vdd) * 18 / 5 - 1) * 100
+meas tran ratio_0v9_pct find ratio when v(vdd)=0.9 rise=1
+meas tran ratio_1v5_pct find ratio when v(vdd)=1.5 rise=1
+meas tran ratio_low_pct min ratio from=75u to=150u
+meas tran ratio_high_pct max ratio from=75u to=150u
+echo "ratio_0v9_pct = $&ratio_0v9_pct"
+echo "ratio_1v5_pct = $&ratio_1v5_pct"
+echo "ratio_low_pct = $&ratio_low_pct"
+echo "ratio_high_pct = $&ratio_high_pct"
 .endc
 .end

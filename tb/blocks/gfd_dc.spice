@@ -1,12 +1,12 @@
 * sprowl_gfd DC trip, rising and falling, out2 loaded by the NAND input
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_gfd.spice
-.include ../../spice/sprowl_out.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_ref.spice
+.include $ROOT/spice/sprowl_gfd.spice
+.include $ROOT/spice/sprowl_out.spice
 
 vsup vdd 0 0
-xgfd vdd 0 out2 sprowl_gfd
+xrefg vdd 0 v2g vbg sprowl_ref
+xgfd vdd 0 vbg out2 sprowl_gfd
 xout vdd 0 0 out2 pg sprowl_out
 cload pg 0 1p
 
@@ -26,6 +26,10 @@ dc vsup 1.8 0 -0.5m
 let half = v(out2) - 0.5 * v(vdd)
 meas dc trip_down when half=0 fall=1 from=0.3
 let hyst = $up - trip_down
-echo "gfd_dc trip_up=$up trip_down=$&trip_down hyst=$&hyst out2_max_below_trip=$lowmax out2_max_below_0.3V=$lowmax03"
+echo "trip_up_v = $up"
+echo "trip_down_v = $&trip_down"
+echo "hysteresis_v = $&hyst"
+echo "out2_max_below_trip_v = $lowmax"
+echo "out2_max_below_0v3_v = $lowmax03"
 .endc
 .end

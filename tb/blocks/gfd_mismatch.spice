@@ -1,12 +1,12 @@
 * sprowl_gfd DC trip spread from device mismatch, 40 fixed seeds, tt 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include ../../spice/sprowl_gfd.spice
-.include ../../spice/sprowl_out.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_ref.spice
+.include $ROOT/spice/sprowl_gfd.spice
+.include $ROOT/spice/sprowl_out.spice
 
 vsup vdd 0 0
-xgfd vdd 0 out2 sprowl_gfd
+xrefg vdd 0 v2g vbg sprowl_ref
+xgfd vdd 0 vbg out2 sprowl_gfd
 xout vdd 0 0 out2 pg sprowl_out
 
 .control

@@ -1,15 +1,15 @@
 * sprowl_gfd on supply ramps through 1 kOhm, out2 loaded by the NAND input
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_gfd.spice
-.include ../../spice/sprowl_out.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_ref.spice
+.include $ROOT/spice/sprowl_gfd.spice
+.include $ROOT/spice/sprowl_out.spice
 
 .param tramp=18m
 vsup sup 0 pwl(0 0 {tramp} 1.8)
 rsup sup vdd 1k
 vmeas vdd vddgfd 0
-xgfd vddgfd 0 out2 sprowl_gfd
+xrefg vddgfd 0 v2g vbg sprowl_ref
+xgfd vddgfd 0 vbg out2 sprowl_gfd
 xout vdd 0 0 out2 pg sprowl_out
 cload pg 0 1p
 

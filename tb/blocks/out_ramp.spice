@@ -1,15 +1,15 @@
 * sprowl_out on supply ramps through 1 kOhm, out2 from sprowl_gfd, out1 from an inverter
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_gfd.spice
-.include ../../spice/sprowl_out.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_ref.spice
+.include $ROOT/spice/sprowl_gfd.spice
+.include $ROOT/spice/sprowl_out.spice
 
 .param tramp=18m vrel=0.9 early=1
 vsup sup 0 pwl(0 0 {tramp} 1.8)
 rsup sup vdd 1k
 
-xgfd vdd 0 out2 sprowl_gfd
+xrefg vdd 0 v2g vbg sprowl_ref
+xgfd vdd 0 vbg out2 sprowl_gfd
 
 * out1 driver: an inverter whose input is held low below 0.65 V when early = 1
 * (out1 then follows vdd, as an unsettled comparator may), high from 0.65 V to

@@ -1,8 +1,6 @@
 * sprowl_sel DC load on the copies, all eight codes, vdd = 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_sel.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_sel.spice
 
 .param bit0=0 bit1=0 bit2=0
 vdd vdd 0 1.8
@@ -10,15 +8,15 @@ ecode0 code0 0 vdd 0 {bit0}
 ecode1 code1 0 vdd 0 {bit1}
 ecode2 code2 0 vdd 0 {bit2}
 
-* copies at v2 (9 + c) / 18, v2 = 0.3375 V
-vs0 s0 0 0.168750
-vs1 s1 0 0.187500
-vs2 s2 0 0.206250
-vs3 s3 0 0.225000
-vs4 s4 0 0.243750
-vs5 s5 0 0.262500
-vs6 s6 0 0.281250
-vs7 s7 0 0.300000
+* copies at v2 (9 + c) / 18, v2 = 0.5 V
+vs0 s0 0 0.250000
+vs1 s1 0 0.277778
+vs2 s2 0 0.305556
+vs3 s3 0 0.333333
+vs4 s4 0 0.361111
+vs5 s5 0 0.388889
+vs6 s6 0 0.416667
+vs7 s7 0 0.444444
 
 xsel vdd 0 code2 code1 code0 s0 s1 s2 s3 s4 s5 s6 s7 vsel sprowl_sel
 
@@ -49,7 +47,16 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran i5 avg i(vs5) from=150u to=200u
   meas tran i6 avg i(vs6) from=150u to=200u
   meas tran i7 avg i(vs7) from=150u to=200u
-  echo "sel_leak code=$code vsel=$&vsel idd=$&idd i0=$&i0 i1=$&i1 i2=$&i2 i3=$&i3 i4=$&i4 i5=$&i5 i6=$&i6 i7=$&i7"
+  echo "vsel_code{$code} = $&vsel"
+  echo "idd_code{$code} = $&idd"
+  echo "i0_code{$code} = $&i0"
+  echo "i1_code{$code} = $&i1"
+  echo "i2_code{$code} = $&i2"
+  echo "i3_code{$code} = $&i3"
+  echo "i4_code{$code} = $&i4"
+  echo "i5_code{$code} = $&i5"
+  echo "i6_code{$code} = $&i6"
+  echo "i7_code{$code} = $&i7"
 end
 .endc
 .end

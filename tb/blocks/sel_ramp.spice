@@ -1,8 +1,6 @@
 * sprowl_sel charge into the copies while vdd and the code pins ramp from 0 to 1.8 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/sprowl_sel.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
-.temp 27
+.include corner.spice
+.include $ROOT/spice/sprowl_sel.spice
 
 .param bit0=0 bit1=0 bit2=0 tramp=18m
 vsup sup 0 pwl(0 0 {tramp} 1.8)
@@ -11,14 +9,14 @@ ecode0 code0 0 vdd 0 {bit0}
 ecode1 code1 0 vdd 0 {bit1}
 ecode2 code2 0 vdd 0 {bit2}
 
-vs0 s0 0 0.168750
-vs1 s1 0 0.187500
-vs2 s2 0 0.206250
-vs3 s3 0 0.225000
-vs4 s4 0 0.243750
-vs5 s5 0 0.262500
-vs6 s6 0 0.281250
-vs7 s7 0 0.300000
+vs0 s0 0 0.250000
+vs1 s1 0 0.277778
+vs2 s2 0 0.305556
+vs3 s3 0 0.333333
+vs4 s4 0 0.361111
+vs5 s5 0 0.388889
+vs6 s6 0 0.416667
+vs7 s7 0 0.444444
 
 xsel vdd 0 code2 code1 code0 s0 s1 s2 s3 s4 s5 s6 s7 vsel sprowl_sel
 
@@ -52,7 +50,14 @@ foreach rate 0.1 10
     meas tran q6 integ i(vs6) from=0 to=$&tstop
     meas tran q7 integ i(vs7) from=0 to=$&tstop
     meas tran ipk max i(vs0) from=0 to=$&tstop
-    echo "sel_ramp rate=$rate code=$code q0=$&q0 q1=$&q1 q2=$&q2 q3=$&q3 q4=$&q4 q5=$&q5 q6=$&q6 q7=$&q7"
+    echo "q0_code{$code}_rate{$rate} = $&q0"
+    echo "q1_code{$code}_rate{$rate} = $&q1"
+    echo "q2_code{$code}_rate{$rate} = $&q2"
+    echo "q3_code{$code}_rate{$rate} = $&q3"
+    echo "q4_code{$code}_rate{$rate} = $&q4"
+    echo "q5_code{$code}_rate{$rate} = $&q5"
+    echo "q6_code{$code}_rate{$rate} = $&q6"
+    echo "q7_code{$code}_rate{$rate} = $&q7"
   end
 end
 .endc

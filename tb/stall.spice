@@ -1,0 +1,71 @@
+* sprowl stall: code 4 with the supply held just past its trip, and the comparator's input noise
+.include $ROOT/spice/sprowl.spice
+
+* The top level with a seeded gaussian source in series with the comparator's vdiv input,
+* because the devices are silent in a transient; signoff seeds it. The source is sized from
+* .noise on the comparator at its trip (tb/blocks/cmp_noise.spice, 1 Hz to 10 MHz referred to the input:
+* 262 uV rms at tt, 27 C and 268 uV at ss, 0 C) and draws a new sample every 10 us.
+* tests/test_decks.py keeps the rest equal to spice/sprowl.spice.
+.subckt sprowl_noisy vdd vss code2 code1 code0 pg
+* two identical references: v2 sets the copier's ladder, v2b charges its ratio capacitors
+xref vdd vss v2 vb sprowl_ref
+xrefb vdd vss v2b vbb sprowl_ref
+xmvc vdd vss v2 v2b s0 s1 s2 s3 s4 s5 s6 s7 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 c1 c2 c3 c4 c5 c6 c7 c8 c17 c18 sprowl_mvc
+xsel vdd vss code2 code1 code0 s0 s1 s2 s3 s4 s5 s6 s7 vsel sprowl_sel
+xdiv vdd vss vdiv sprowl_div
+xcmp vdd vss vdivn vsel vb out1 sprowl_cmp
+vnoise vdivn vdiv dc 0 trrandom(2 10u 0 0.27m 0)
+xgfd vdd vss vbb out2 sprowl_gfd
+xout vdd vss out1 out2 pg sprowl_out
+
+* Well junctions of the drawn blocks, with their drawn area and perimeter. LVS cannot
+* match a junction diode inside a drawn cell, so they sit here.
+xsel_nwell vss vdd sky130_fd_pr__model__parasitic__diode_pd2nw area=11.393 perim=15.32
+xmvc_wells vss v2b t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 c1 c2 c3 c4 c5 c6 c7 c8 s0 s1 s2 s3 s4 s5 s6 s7 c17 c18 sprowl_mvc_wells
+
+* estimated wire loads between blocks
+cw_v2 v2 vss 2f
+cw_v2b v2b vss 5f
+cw_vb vb vss 2f
+cw_vbb vbb vss 1f
+cw_s0 s0 vss 1f
+cw_s1 s1 vss 1f
+cw_s2 s2 vss 1f
+cw_s3 s3 vss 1f
+cw_s4 s4 vss 1f
+cw_s5 s5 vss 1f
+cw_s6 s6 vss 1f
+cw_s7 s7 vss 1f
+cw_vsel vsel vss 1f
+cw_vdiv vdiv vss 1f
+cw_out1 out1 vss 1f
+cw_out2 out2 vss 1f
+.ends sprowl_noisy
+
+.param vhold={vdd}
+vsup vin 0 dc 0 pwl(0 0 {vhold/100} {vhold} 20m {vhold})
+r0 vin vdd0 1k
+x0 vdd0 0 vdd0 0 0 pg0 sprowl_noisy
+cl0 pg0 0 1p
+bhalf half 0 v=v(vdd0)/2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* first pass: the supply ramps to the corner's level through the trip, which sets the level to hold
+tran 2u 20m 0 10u uic
+meas tran ttrip when v(pg0)=v(half) rise=1
+meas tran vtrip find v(vdd0) at=ttrip
+let hold = vtrip + 2m
+echo "stall_trip_v = $&vtrip"
+echo "stall_hold_v = $&hold"
+
+* second pass: the same ramp, stopped 2 mV past the trip and held there for about 7 ms
+alterparam vhold = $&hold
+reset
+tran 2u 20m 0 10u uic
+wrdata stall.txt v(vdd0) v(pg0) v(x0.out1)
+.endc
+.end

@@ -2,7 +2,104 @@
 
 Each block's failures met on the way, with their cause and fix, and the points still open. Figures are from the schematic at the corner named, from the block decks in `tb/blocks/` unless another run is named.
 
+## Second build
+
+The second build follows the review of the first (S1 to S9, T1 to T5 in `doc/design_review.rst`): `v2` near 0.5 V, an NMOS copier in one deep n-well with ratio capacitors, a second reference, a start-up hold and a new comparator.
+
 ### sprowl_ref
+
+Nine natives in series (each 4 x W = 7.5 um, L = 0.8 um) over four series levels of 304 diode units give `vb`, and two stacked nine-native copies give `v1` and `v2`, with a three-unit native cascode on the top copy. `make ref-tc` (`doc/ref_tc.md`) gives 500.22 mV at tt, 27 C, box drift 0.021, 0.023 and 0.012 mV/C at tt, ss and ff, and at most 0.071 % from 0.75 to 1.95 V. It draws 0.97 nA at tt, 27 C, 0.069 nA at ss, 0 C and 16.7 nA at ff, 70 C. A 30-sample run at tt (`tb/blocks/ref_mismatch.spice`) gives a `v2` sigma of 0.89 mV.
+
+**Zero-TC point.** With single diode units the zero-TC point sat well below 0.5 V. Chains of four units in series with their gates on `vb` keep the narrow units' corner shift, carry the same current with 16 times the area, and raise the zero-TC point to 0.5 V.
+
+**Start-up at ss, 0 C on 10 V/ms.** The 70 pA core could not charge its own gates while the supply rose, and `v2` missed the start-up row. A 25 um^2 MIM from `vdd` now lifts a small node that turns on a native into `v1`, and a long sink on `v2` turns it off once `v2` is up. The kick overshoots `v2` by up to 91 mV on fast ramps, which errs late.
+
+### sprowl_mvc
+
+`scripts/mvc_netlist.py` types out the block. An 18-unit ladder of diode-connected `nfet_01v8_lvt` (W = 32 um, L = 2 um) carries 12 pA at tt, 27 C and 1.0 pA at ss, 0 C, and the column of `nfet_01v8_lvt` (4 x W = 10 um, L = 0.5 um) 14 pA and 1.0 pA. Both are the same device type, so their ratio holds over corners. Every p-well sits on its own source inside one deep n-well on `v2b`. Each tap and copy has a MIM to `v2b` and one to `vss` in its share, less its p-well junction, with trims from `make mvc-trim` (a ramp at tt, 27 C).
+
+| case | figure | run |
+|---|---|---|
+| settled copy less its share of `v2`, code 4, 1.8 V | +0.05 mV at tt, 27 C; +0.13 mV at ss, 0 C; +1.39 mV at ff, 70 C | `build/debug` operating point, `scripts/block.py` |
+| selected copy less its DC value at 0.94 of each threshold, 0.1 V/ms | see `copy_lag_code*_mv` of `ramp_slow` in `signoff/pending` and the README | `signoff run` |
+
+**Kit junction diode between two signal nodes.** The kit's pw2dn carries a series resistance of 900e-12, which ngspice turns into an internal node of about 1e11 S. Between a p-well on a copy and a deep n-well on a reference node, round-off gave tens of microamps of false current and false operating points. `scripts/junctions.py` copies the kit's model with `rs = 0` and every other parameter unchanged into `build/models/sprowl_junctions.spice` as `sprowl_pw2dn`, which the copier uses for every p-well. The outer p-wells on `vss` keep the kit's own diode.
+
+**Deep n-well on `v2`.** With the shared deep n-well and the ratio capacitors on `v2`, the reference had to charge several picofarads at power-up, and `v2` at 0.846 V on the 10 V/ms ramp fell short of the start-up row at ss, 0 C. They moved to a second, identical reference (`v2b`). `v2` now carries only the ladder and one gate.
+
+**Top follower driven from c18.** Closing the column with the top follower's gate on the ladder's top tap kicked `v2` up by 200 mV on the fast ramp through the gate overlap of a wide device. The top follower now sits under a native cascode whose gate is on `v2`, so its drain stays near `v2` + 0.2 V while `vdd` ramps.
+
+**Strong top follower weak when cold.** A top device as wide as the followers pushed every copy up by its DIBL at tt and carried too little at ss, 0 C to pull a low column up. Its width is scaled (2 x W = 11 um) to the current that it must carry when saturated, and the cascode removes the DIBL.
+
+**Copies pulled low by the comparator's input gate.** When the selector starts to conduct (about 0.45 V), the comparator's input gate, which sits near 0 V, takes its charge from the selected copy. With an input pair of 80 um^2 a side the copies were 11 mV low at 1.2 V at tt, 0 C and 22 mV low at ss, 0 C on the 0.1 V/ms ramp, because the column restores that charge at about 1 pA, and codes 0 to 3 released early at ss, 0 C (threshold error 7.8 %). We tried giving every copy its own input device and steering the tail through the selector instead, so that each gate is a fixed load that the ratio capacitors include. The unselected devices' floating sources then moved with the supply and coupled into every copy: copies 31 to 46 mV high at tt, 27 C (`make mvc-trim`). That was dropped. The input pair is now 20 um^2 a side (4 x W = 5 um, L = 1 um), which leaves the copies 3.4 mV low at tt, 0 C and 6 to 8 mV low at ss, 0 C at 0.94 of each threshold, and every code releases inside its window at ss, 0 C (2.8 % worst). The lag is still low, against the rule that a copy that has not settled must lie high.
+
+**Trims on the extracted copier.** The drawn copier carries 10 to 83 fF of wiring to `vss` and 7 to 41 fF to `v2b` a node, against 1 to 2 fF estimated. With the trims from the schematic its copies ran 1.6 to 4.9 mV low at 0.94 of each threshold at tt, 27 C in the whole IP. `make mvc-trim` now draws and extracts the copier on every pass and trims on that netlist: within +0.3 to -0.6 mV on the taps and +1.0 to -0.6 mV on the copies after six passes. The first passes left the trims half-written when a MIM fell under the smallest size, which repeated the same step on the next pass; the script now restores them, and a node's total grows where its trim needs the room.
+
+**Junctions in a drawn cell.** LVS finds no well junction in Magic's extraction, so a junction diode in the drawn cell's schematic fails it, and the project's `sprowl_pw2dn` counts as an ideal element there. The copier's junctions moved to a cell of their own, `sprowl_mvc_wells` (typed out by the same script), which the top level places beside the copier on its inner nodes. `make layout` checks its areas and perimeters against the drawn wells within 1 %.
+
+### sprowl_sel
+
+The 8:1 tree of `nfet_01v8_lvt` switches is drawn (`layout/sprowl_sel.tcl`, 13.0 um by 7.0 um). LVS cannot match a junction diode inside a drawn cell, because Magic extracts none, so the inverters' n-well junction moved to `spice/sprowl.spice` with its drawn area and perimeter, which the layout script writes to `build/layout/sprowl_sel.wells`.
+
+### sprowl_ref as drawn
+
+The layout (74 um by 72 um) places the four diode levels as a 4 x 16 array in which every level takes a common centroid on both axes, and the nine natives of each stack interdigitated. Magic extracts the 1216 diode units one a device, 1400 devices a reference, which made a block run six times slower and a whole-IP run with two references out of reach in CI. `scripts/merge_parallel.py` merges the units that share their nets and size back into one instance each, as the schematic writes them, and keeps every capacitance that Magic extracted. The whole-IP rows simulate that netlist. The reference's `vb` carries about 400 fF of wiring, so at ss, 0 C it settles 0.24 to 0.48 ms later on the 1 to 10 V/ms ramps than the schematic and overshoots by up to 77 mV instead of 54 mV (`tb/blocks/ref_startup.spice`, run by hand on both netlists).
+
+### sprowl_div
+
+18 diode-connected `pfet_01v8_lvt` units (3 x W = 21.1 um, L = 7.1 um) tapped at 5 give `vdiv = 5 vdd / 18`, with 5.0 pF and 12.85 pF across the halves and a MIM from `vdd` to each internal node. It draws 186 pA at tt, 27 C and 15 nA at ff, 70 C at 1.8 V. The ratio sigma is 0.28 % (3.6 mV at `vdd` for code 4).
+
+**Open.** On the 0.1 V/ms ramp the ratio is 0.32 % low at 0.9 V at ss, 0 C and 0.54 % low at tt, 70 C, and at 70 C the n-well leakage pulls the DC ratio 0.44 % low at 0.9 V. Both make the release late by up to 5 mV at `vdd` and stay inside the threshold budget.
+
+### sprowl_cmp
+
+An `nfet_01v8_lvt` input pair in the substrate feeds native cascodes and `pfet_01v8` current-source loads under a common-mode loop. A small MIM on `vdiv` feeds a mirror into the first stage, so the stage sees the ramp's current as a rising input would and most of its lag on a ramp cancels at every corner. A bump circuit on the first stage's outputs steers current into a cross-coupled latch near balance, which gives the hysteresis. The tail is 160 units of the reference's diode unit.
+
+| figure | tt, 27 C | ss, 0 C | ff, 70 C | deck |
+|---|---|---|---|---|
+| trip error on the 0.1 V/ms ramp, at the input | +0.84 mV | +1.28 mV | +0.99 mV | `cmp_ramp.spice` |
+| hysteresis at the input, code 4 | 2.53 mV | 2.71 mV | 3.03 mV | `cmp_dc.spice` |
+| input noise, 1 Hz to 10 MHz | 262 uV | 268 uV | | `cmp_noise.spice` |
+| offset sigma, 30 samples at tt | 2.20 mV | | | `cmp_mismatch.spice` |
+| current with out1 high, 1.8 V | 3.6 nA | | | `cmp_power.spice` |
+
+**Bias for 15.9 pA units.** The reference's diode unit carries 13.5 pA at tt, 27 C and 0.98 pA at ss, 0 C, more than the first build's. The unit counts were kept, so the comparator draws 3.6 nA at tt, 27 C rather than the 3 nA aimed at.
+
+**Offset against input charge.** 80 um^2 a side gave an offset sigma of 1.46 mV at the input, but pulled the copies low at power-up (see `sprowl_mvc`). 20 um^2 a side gives 2.20 mV.
+
+### sprowl_gfd
+
+The detector of the first build is unchanged. A start-up hold follows it: eight copies of `vbb`'s diode unit, mirrored by a `pfet_01v8` pair, charge a 2.25 um^2 MIM once the detector trips, and `out2` rises when that node passes the buffer's threshold. The hold is 0.39 ms at ss, 0 C, 0.12 ms at tt, 0 C, 11 us at tt, 27 C and nearly nothing at 70 C. It tracks the time that `v2b` needs to charge the copier's capacitors after a fast ramp, because both come from the same kind of reference.
+
+**An lvt mirror leaked at ff, 70 C.** A `pfet_01v8_lvt` mirror leaked more than the eight units carry at ff, 70 C and ended the hold at once. The mirror is `pfet_01v8`.
+
+## Rows still open
+
+### drift (code 4, 0.35 mV/C)
+
+The cold end sits low because the copies lag low when cold (S1), and the hot end sits high because the divider's n-well leakage pulls `vdiv` low and the p-well leakage pushes the taps up at 70 C.
+
+| attempt | change | figure | run |
+|---|---|---|---|
+| 1 | input pair of 80 um^2 a side | copies 11 mV low at tt, 0 C and 22 mV low at ss, 0 C; codes 0 to 3 early at ss, 0 C (7.8 %), drift not run | `signoff sim ... ramp_slow` at tt and ss_cold |
+| 2 | input pair of 20 um^2 a side | 0.41 mV/C at tt, 0.82 at ss_cold, 0.17 at ff_hot | `signoff run`, schematic (full1) |
+| 3 | s0 to s7 with four times the ratio capacitance (2.4 pF) | code 4 copy at 1.2 V on the ramp 4.6 mV low at ss, 0 C (7.5 mV before) and 3.2 mV low at tt, 0 C (3.4 mV); not enough for 0.35 mV/C at ss, so dropped for its area and `v2b` load | code 4 alone, whole IP, `scripts/block.py` |
+| 4 | a MIM from `v2b` to `vsel` that precharges the comparator's input to the mid-code share | code 4 at ss, 0 C 5.2 mV high, but code 0 24 mV high and code 7 6 mV low: the charge moved depends on the code, so dropped | codes 0, 4 and 7 alone, whole IP, `scripts/block.py` |
+| 5 | trims on the extracted copier | 0.51 mV/C at tt, 0.81 at ss_cold and 0.24 at ff_hot with the drawn blocks extracted (full2); 0.25 mV/C at tt with every block as schematic (`signoff sim ... drift --corner tt --schematic`) | `signoff run`, extracted (full2) |
+
+What would close it: a selector that cannot take charge from the copy (a precharge that follows the selected share, or an input stage whose gate is part of every copy's ratio, without the moving sources that sank the try in `sprowl_mvc` above), and a divider with less n-well per unit of current.
+
+## Benches
+
+**DC sweeps under the sign-off's options.** With the sign-off's ngspice settings every DC point of the whole IP needs gmin stepping, about 3 s a point. The probe sweeps of `ramp_slow` and `startup` are kept to 11 points.
+
+**A seed in a sign-off deck.** The stall deck first set its own seed for the noise source. signoff refuses `setseed` in a deck, because it seeds every sample itself.
+
+## First build
+
+The notes below are from the first build (`v2` = 0.3375 V, PMOS ladder, one deep n-well a follower). They stay as the record of what failed there.
+
+### sprowl_ref (first build)
 
 The reference is the 2T cell of the multiple-voltage-copier paper (section 3.1) built from a native `nfet_03v3_nvt` with its gate on `vss` over a diode-connected `nfet_01v8`, plus one stacked copy of the native that gives `v2` at about twice `vb`. The core native and its copy are each three natives in series, every one made of three W = 3 um, L = 0.8 um units. The diode is 204 units of W = 0.42 um, L = 0.3 um. It draws 1.75 nA at 1.8 V, tt, 27 C.
 
