@@ -497,7 +497,9 @@ set lowest [expr {$ladder_floor - 2.15 - 0.6 * $track}]
 # risers, each up to its highest track
 dict for {node start} $riser {
     lassign $start x y
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {[dict get $reach $node] + 0.15}]
+    # a node whose MIMs all stand over the ladder has no track above; its riser still carries the label
+    set top [expr {[dict exists $reach $node] ? [dict get $reach $node] : $y + 1.2}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$top + 0.15}]
 }
 
 # vss on metal 3 down the right side and along the bottom to the cascode's tap
