@@ -1,5 +1,4 @@
 * sprowl_sel drawn: every code passes its own input to the output
-.include $ROOT/build/layout/sprowl_sel.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
