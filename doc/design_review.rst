@@ -185,7 +185,7 @@ The reviewer rebuilt the blocks from the sizes in the plan, with an ideal compar
 Review of the first build
 -------------------------
 
-The first build was simulated block by block and as the whole IP at the corners and ramp rates named in each row. Figures in the last column are from the second build: ``signoff run signoff/sprowl.toml`` (run ``full2``, with the reference, copier and selector extracted from their layouts) unless a deck or make target is named.
+The first build was simulated block by block and as the whole IP at the corners and ramp rates named in each row. Figures in the last column are from the second build: ``signoff run signoff/sprowl.toml`` (run ``ci``: ``.ci/run`` on a clean clone of this tree, with the reference, copier and selector extracted from their layouts) unless a deck or make target is named.
 
 .. list-table::
    :header-rows: 1
@@ -200,12 +200,12 @@ The first build was simulated block by block and as the whole IP at the corners 
      - The taps lag low, so ``pg`` releases early when cold and at intermediate ramp rates (codes 0 to 4 at 0.78 V on 1 V/ms at tt, 27 C; codes 0 to 3 at 0.77 V on 0.1 V/ms at tt and ss, 0 C).
      - blocks function, threshold_error, pg_low
      - NMOS ladder and column of one device type, ratio MIMs from ``v2b`` to every tap and copy trimmed on the extracted copier (``make mvc-trim``), a second reference for ``v2b``, and a start-up hold on ``out2``. The rule that an unsettled copy lies high is met at 27 and 70 C but not when cold: the comparator's input gate takes its charge from the selected copy when the selector conducts, and the column gives it back at about 1 pA.
-     - Project rows ``rates_pg_low`` and ``rates_edges_*`` at tt and ss_cold: ``pg`` at most 1.13 mV before the release and one edge for every code at 0.3, 1 and 3 V/ms at tt and ss_cold (full2). ``ramp_slow`` prints the selected copy less its DC value at 0.94 of each threshold: +0.13 to +2.15 mV at tt, 27 C, +0.26 to +1.88 mV at tt, 70 C, +0.32 to +0.54 mV at ss, 70 C and +0.12 to +0.43 mV at ff, 70 C, but -3.5 to -5.5 mV at tt, 0 C, -1.0 to -2.6 mV at ff, 0 C and -6.8 to -9.1 mV at ss, 0 C (full2). At 0.3 V/ms, ss, 0 C, codes 3 to 7 release 4.6 to 4.8 % early, inside the 0.94 window (``signoff sim ... ramp_rates --corner ss_cold``).
+     - Project rows ``rates_pg_low`` and ``rates_edges_*`` at tt and ss_cold: ``pg`` at most 1.13 mV before the release and one edge for every code at 0.3, 1 and 3 V/ms at tt and ss_cold (ci). ``ramp_slow`` prints the selected copy less its DC value at 0.94 of each threshold: -0.27 to +2.18 mV at tt, 27 C, +0.26 to +1.91 mV at tt, 70 C, +0.34 to +0.60 mV at ss, 70 C and +0.12 to +0.44 mV at ff, 70 C, but -4.0 to -6.0 mV at tt, 0 C, -1.1 to -3.2 mV at ff, 0 C and -7.3 to -9.5 mV at ss, 0 C (ci). At 0.3 V/ms, ss, 0 C, codes 3 to 7 release 4.6 to 4.8 % early, inside the 0.94 window (``signoff sim ... ramp_rates --corner ss_cold``).
    * - S2
      - Deep n-well leakage pulls the copies 6 to 12 mV low at 70 C (code 0 at -5.3 % at tt, -11.4 % at ss).
      - blocks threshold_error, drift
      - One deep n-well on ``v2b`` for every p-well, about thirty times less edge than one a follower. Its junctions are in ``sprowl_mvc_wells`` with the drawn areas, checked against the layout by ``make layout``.
-     - ``ramp_slow`` at 70 C: worst threshold error 2.43 % at tt, 70 C, 3.68 % at ss, 70 C and 0.91 % at ff, 70 C (full2).
+     - ``ramp_slow`` at 70 C: worst threshold error 2.48 % at tt, 70 C, 3.69 % at ss, 70 C and 0.80 % at ff, 70 C (ci).
    * - S3
      - ``v2`` moves 1.0 to 1.2 % between 0.846 and 1.8 V.
      - risks threshold_error
@@ -220,7 +220,7 @@ The first build was simulated block by block and as the whole IP at the corners 
      - The comparator's offset (4.4 mV at the input) misses the sigma row by itself.
      - blocks sigma
      - NMOS input pair of 20 um^2 a side with native cascodes and long current-source loads. An 80 um^2 pair gave 1.46 mV but pulled the copies low at power-up (S1).
-     - ``tb/blocks/cmp_mismatch.spice`` (30 seeds, tt): 2.20 mV at the input. ``mismatch``: 11.0 mV over 30 samples at tt with the drawn blocks extracted (full2), 7.7 mV with the copier and reference as schematic (full1); the 8 mV stretch row is missed.
+     - ``tb/blocks/cmp_mismatch.spice`` (30 seeds, tt): 2.20 mV at the input. ``mismatch``: 10.7 mV over 30 samples at tt with the drawn blocks extracted (ci), 7.7 mV with the copier and reference as schematic before the final trims (full1); the 8 mV stretch row is missed.
    * - S6
      - The comparator's delay at ss, 0 C (+6.06 mV at the input) breaks the ss drift row by itself.
      - blocks drift at ss
@@ -258,17 +258,17 @@ Review of the changed plan
      - At ss, 0 C a copy that start-up leaves high drains only through the setter, about 0.5 ms a stage, so the threshold is whatever start-up left.
      - blocks threshold_error, drift at ss
      - The ratio MIMs set what start-up leaves. It is budgeted by the copy lag that ``ramp_slow`` prints at 0.94 of each threshold.
-     - ``ramp_slow``, copy less DC at 0.94 of each threshold: +0.13 to +2.15 mV at tt, 27 C, +0.26 to +1.88 mV at tt, 70 C, +0.32 to +0.54 mV at ss, 70 C and +0.12 to +0.43 mV at ff, 70 C, but -3.5 to -5.5 mV at tt, 0 C, -1.0 to -2.6 mV at ff, 0 C and -6.8 to -9.1 mV at ss, 0 C (full2).
+     - ``ramp_slow``, copy less DC at 0.94 of each threshold: -0.27 to +2.18 mV at tt, 27 C, +0.26 to +1.91 mV at tt, 70 C, +0.34 to +0.60 mV at ss, 70 C and +0.12 to +0.44 mV at ff, 70 C, but -4.0 to -6.0 mV at tt, 0 C, -1.1 to -3.2 mV at ff, 0 C and -7.3 to -9.5 mV at ss, 0 C (ci).
    * - T2
      - A shared deep n-well pushes its charge into the copies as its node comes up, unless that node follows the copies.
      - blocks the ramp-rate rows
      - The deep n-well is on ``v2b``, a reference that rises with the taps, and every p-well's share of it is in the ratio MIMs.
-     - ``rates_pg_low``: ``pg`` at most 1.13 mV before the release and one edge for every code at 0.3, 1 and 3 V/ms at tt and ss_cold (full2).
+     - ``rates_pg_low``: ``pg`` at most 1.13 mV before the release and one edge for every code at 0.3, 1 and 3 V/ms at tt and ss_cold (ci).
    * - T3
      - Capacitors hung on ``v2`` must be charged by about 80 pA at ss, 0 C, and a late ``v2`` drags every copy low.
      - blocks startup, the fast rows
      - The MIMs and the deep n-well hang on ``v2b`` from a second reference; ``v2`` carries the ladder and one gate. The hold on ``out2`` runs from ``vbb``.
-     - ``startup`` at 1, 3 and 10 V/ms: ``v2`` at 0.846 V on 10 V/ms is 128 % of its DC value at tt, 111 % at ss_cold and 100.1 % at ff_hot, and ``v2b`` when ``out2`` rises is 111, 128 and 100 % (full2): late, never low.
+     - ``startup`` at 1, 3 and 10 V/ms: ``v2`` at 0.846 V on 10 V/ms is 128 % of its DC value at tt, 111 % at ss_cold and 100.1 % at ff_hot, and ``v2b`` when ``out2`` rises is 111, 128 and 100 % (ci): late, never low.
    * - T4
      - A smaller D barely shortens the comparator's ramp delay; larger matched devices lengthen it.
      - risks drift at ss
@@ -278,7 +278,7 @@ Review of the changed plan
      - The hysteresis (0.55 mV) was twice the input noise, so a supply resting at the trip chatters.
      - risks the edge rows in silicon
      - Bump-steered latch: 2.53 mV of hysteresis at tt, 27 C, 2.71 mV at ss, 0 C, against 262 and 268 uV rms of input noise (``tb/blocks/cmp_dc.spice``, ``tb/blocks/cmp_noise.spice``).
-     - ``stall`` bench (seeded ``trrandom`` at the comparator's input, supply held 2 mV past the code 4 trip for about 7 ms): one edge at tt, ss_cold and ff_hot (``signoff sim ... stall`` at each corner, extracted).
+     - ``stall`` bench (seeded ``trrandom`` at the comparator's input, supply held 2 mV past the code 4 trip for about 7 ms): one edge at tt, ss_cold and ff_hot (ci).
 
 Review of the second build's plan
 ---------------------------------
@@ -298,12 +298,12 @@ A fresh reviewer read ``doc/architecture.md`` with the requirements and the kit 
      - By hand: the start-up hold shrinks from 0.4 ms at ss, 0 C to 10 us at tt, 27 C faster than ``v2b``'s charging time, so on 10 V/ms at tt the comparator could see copies below 65 % and trip near 0.85 V.
      - would block pg_low_fast
      - None needed in the simulated IP: on fast ramps the copies run high, not low (t9 and s7 10 % above DC at 0.846 V on 10 V/ms at tt, ``startup``), and every code releases late.
-     - ``ramp_fast`` and ``rates_pg_low`` at every corner: ``pg`` at most 3.0 mV before the release at every corner (full2); at ss_cold the references overshoot and code 7 releases 6.1 ms after the start of the ramp, so the bench runs 15 ms (``signoff sim ... ramp_fast --corner ss_cold``).
+     - ``ramp_fast`` and ``rates_pg_low`` at every corner: ``pg`` at most 2.98 mV before the release at every corner (ci); at ss_cold the references overshoot and code 7 releases 6.1 ms after the start of the ramp, so the bench runs 15 ms (``signoff sim ... ramp_fast --corner ss_cold``).
    * - U2
      - Code 4 drift exceeds 0.35 mV/C at tt and ss from the copier (cold copies pulled low by the comparator's gate) and the divider's n-well leakage (late at 70 C) alone.
      - blocks drift
      - Open, as the reviewer found. Four attempts are recorded in ``doc/notes.md``.
-     - ``drift``: 0.51 mV/C at tt, 0.81 at ss_cold and 0.24 at ff_hot with the drawn blocks extracted (full2); 0.25 mV/C at tt with every block as schematic (``signoff sim ... drift --corner tt --schematic``).
+     - ``drift``: 0.55 mV/C at tt, 0.86 at ss_cold and 0.27 at ff_hot with the drawn blocks extracted (ci); 0.25 mV/C at tt with every block as schematic (``signoff sim ... drift --corner tt --schematic``).
    * - U3
      - ``pg`` follows ``vdd`` to 0.2 to 0.3 V through a short lvt output pull-up.
      - would block pg_low
@@ -318,9 +318,9 @@ A fresh reviewer read ``doc/architecture.md`` with the requirements and the kit 
      - Power at ff, 70 C is far above 40 nW (divider alone 15 nA).
      - stretch only
      - Not met. The references and the divider grow about 20 times from tt, 27 C to ff, 70 C.
-     - ``power`` at ff_hot, 1.8 V: 264 nW (full2).
+     - ``power`` at ff_hot, 1.8 V: 264 nW (ci).
    * - U6
      - The mismatch row's sweep sees only the ladder and ``v2``, not the ratio MIMs and the second reference.
      - verification gap
      - The mismatch bench is not a DC sweep: it is the whole IP on a 0.01 V/ms transient through the code 4 window, so both references, the ratio capacitors (whose kit model carries its own mismatch term) and the comparator take part.
-     - ``mismatch``: 11.0 mV over 30 samples at tt with the drawn blocks extracted (full2), 7.7 mV with the copier and reference as schematic (full1); the 8 mV stretch row is missed.
+     - ``mismatch``: 10.7 mV over 30 samples at tt with the drawn blocks extracted (ci), 7.7 mV with the copier and reference as schematic before the final trims (full1); the 8 mV stretch row is missed.

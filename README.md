@@ -24,27 +24,27 @@ The comparator trips when `vdiv = 5 vdd / 18` rises through the selected copy `v
 
 ## Results
 
-Figures come from the runs named below, with `v2` = 0.500 V, on the schematic (`signoff sim signoff/sprowl.toml BENCH --corner tt --schematic`, runs `sch`) and with `sprowl_ref`, `sprowl_mvc` and `sprowl_sel` extracted from their layouts (capacitance only) and the other blocks as schematic (`signoff run signoff/sprowl.toml`, run `full2`, and `signoff sim` of single benches where named). Only a last line of SIGNOFF PASS is signed off, and this design is not: the rows still open, with their best figures, are listed in `signoff/pending`.
+Figures come from the runs named below, with `v2` = 0.500 V, on the schematic (`signoff sim signoff/sprowl.toml BENCH --corner tt --schematic`, runs `sch`) and with `sprowl_ref`, `sprowl_mvc` and `sprowl_sel` extracted from their layouts (capacitance only) and the other blocks as schematic (`.ci/run` on a clean clone of this tree, run `ci`, and `signoff sim` of single benches where named). Only a last line of SIGNOFF PASS is signed off, and this design is not: the rows still open, with their best figures, are listed in `signoff/pending`.
 
 | row | limit | schematic, tt, 27 C | extracted, tt, 27 C | extracted, worst corner | status |
 |---|---|---|---|---|---|
-| codes released, 0.1 V/ms (function_typical, function) | 8 | 8 (sch) | 8 (full2) | 8 at every corner (full2) | met |
-| threshold error, 0 to 70 C | at most 6 % | 2.05 % (sch); 2.15 % at 70 C | 0.95 % (full2) | 3.68 % at ss_cold, 70 C (full2) | met |
-| smallest step | at least 60 mV | 96.6 mV (sch) | 95.8 mV (full2) | 92.2 mV at ss_cold, 0 C (full2) | met |
-| largest step | at most 140 mV | 101.4 mV (sch) | 98.7 mV (full2) | 101.5 mV at ff_hot (full2) | met |
-| highest pg before release, 0.1 V/ms | at most 100 mV | 0.87 mV (sch) | 0.87 mV (full2) | 29.1 mV at ff_hot (full2) | met |
-| edges, 0.1 V/ms | exactly 1 | 1 (sch) | 1 (full2) | 1 (full2) | met |
-| highest pg before release, 10 V/ms | at most 100 mV | | 1.10 mV (full2) | 3.0 mV at ff_hot (full2) | met |
-| edges, 10 V/ms | exactly 1 | | 1 (full2) | 1; code 7 at ss_cold releases 6.1 ms after the start of the ramp (`signoff sim ... ramp_fast --corner ss_cold`) | met |
-| code 4 drift, 0 to 70 C | at most 0.35 mV/C | 0.25 mV/C (sch) | 0.51 mV/C (full2) | 0.81 mV/C at ss_cold (full2) | open |
-| code 4 sigma, 30 samples at tt | at most 15 mV | 7.7 mV (run `full1`, copier and reference as schematic) | 11.0 mV (full2) | | met |
-| supply power at 1.8 V, pg high | at most 20 nW | 10.94 nW (sch) | 10.94 nW (full2) | | met |
-| reference start-up at 0.846 V, 10 V/ms | at least 99 % | 126.7 % (sch) | 128.0 % (full2) | 100.1 % at ff_hot (full2) | met |
+| codes released, 0.1 V/ms (function_typical, function) | 8 | 8 (sch) | 8 (ci) | 8 at every corner (ci) | met |
+| threshold error, 0 to 70 C | at most 6 % | 2.05 % (sch); 2.15 % at 70 C | 0.96 % (ci) | 3.69 % at ss_cold, 70 C (ci) | met |
+| smallest step | at least 60 mV | 96.6 mV (sch) | 96.1 mV (ci) | 90.8 mV at ss_cold, 0 C (ci) | met |
+| largest step | at most 140 mV | 101.4 mV (sch) | 98.2 mV (ci) | 99.5 mV at ss_cold, 70 C (ci) | met |
+| highest pg before release, 0.1 V/ms | at most 100 mV | 0.87 mV (sch) | 0.87 mV (ci) | 29.1 mV at ff_hot (ci) | met |
+| edges, 0.1 V/ms | exactly 1 | 1 (sch) | 1 (ci) | 1 (ci) | met |
+| highest pg before release, 10 V/ms | at most 100 mV | | 1.07 mV (ci) | 2.98 mV at ff_hot (ci) | met |
+| edges, 10 V/ms | exactly 1 | | 1 (ci) | 1; code 7 at ss_cold releases about 6 ms after the start of the ramp (`signoff sim ... ramp_fast --corner ss_cold`) | met |
+| code 4 drift, 0 to 70 C | at most 0.35 mV/C | 0.25 mV/C (sch) | 0.55 mV/C (ci) | 0.86 mV/C at ss_cold (ci) | open |
+| code 4 sigma, 30 samples at tt | at most 15 mV | 7.7 mV (run `full1`, copier and reference as schematic, before the final trims) | 10.7 mV (ci) | | met |
+| supply power at 1.8 V, pg high | at most 20 nW | 10.94 nW (sch) | 10.94 nW (ci) | | met |
+| reference start-up at 0.846 V, 10 V/ms | at least 99 % | 126.7 % (sch) | 128.0 % (ci) | 100.1 % at ff_hot (ci) | met |
 | model against transistors | at most 10 mV | | | | no model yet |
-| stretch: code 4 sigma | at most 8 mV | 7.7 mV (full1) | 11.0 mV (full2) | | missed |
-| stretch: power at 1.8 V, ff, 70 C | at most 40 nW | | | 264 nW (full2) | missed |
-| project: pg and edges at 0.3, 1 and 3 V/ms | pg at most 100 mV, one edge | | 0.84 mV, 1 (full2) | 1.13 mV, 1 at ss_cold (full2) | met |
-| project: one edge with the supply held at the code 4 trip and input noise | exactly 1 | | 1 (`signoff sim ... stall`) | 1 at ss_cold and ff_hot | met |
+| stretch: code 4 sigma | at most 8 mV | 7.7 mV (full1) | 10.7 mV (ci) | | missed |
+| stretch: power at 1.8 V, ff, 70 C | at most 40 nW | | | 264 nW (ci) | missed |
+| project: pg and edges at 0.3, 1 and 3 V/ms | pg at most 100 mV, one edge | | 0.84 mV, 1 (ci) | 1.13 mV, 1 at ss_cold (ci) | met |
+| project: one edge with the supply held at the code 4 trip and input noise | exactly 1 | | 1 (ci) | 1 at ss_cold and ff_hot (ci) | met |
 
 Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. On 1 V/ms and faster ramps the release comes late, but at 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model and the datasheet are not built yet.
 

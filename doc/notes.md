@@ -85,7 +85,7 @@ The cold end sits low because the copies lag low when cold (S1), and the hot end
 | 2 | input pair of 20 um^2 a side | 0.41 mV/C at tt, 0.82 at ss_cold, 0.17 at ff_hot | `signoff run`, schematic (full1) |
 | 3 | s0 to s7 with four times the ratio capacitance (2.4 pF) | code 4 copy at 1.2 V on the ramp 4.6 mV low at ss, 0 C (7.5 mV before) and 3.2 mV low at tt, 0 C (3.4 mV); not enough for 0.35 mV/C at ss, so dropped for its area and `v2b` load | code 4 alone, whole IP, `scripts/block.py` |
 | 4 | a MIM from `v2b` to `vsel` that precharges the comparator's input to the mid-code share | code 4 at ss, 0 C 5.2 mV high, but code 0 24 mV high and code 7 6 mV low: the charge moved depends on the code, so dropped | codes 0, 4 and 7 alone, whole IP, `scripts/block.py` |
-| 5 | trims on the extracted copier | 0.51 mV/C at tt, 0.81 at ss_cold and 0.24 at ff_hot with the drawn blocks extracted (full2); 0.25 mV/C at tt with every block as schematic (`signoff sim ... drift --corner tt --schematic`) | `signoff run`, extracted (full2) |
+| 5 | trims on the extracted copier | 0.55 mV/C at tt, 0.86 at ss_cold and 0.27 at ff_hot with the drawn blocks extracted (ci); 0.25 mV/C at tt with every block as schematic (`signoff sim ... drift --corner tt --schematic`) | `signoff run`, extracted (ci) |
 
 What would close it: a selector that cannot take charge from the copy (a precharge that follows the selected share, or an input stage whose gate is part of every copy's ratio, without the moving sources that sank the try in `sprowl_mvc` above), and a divider with less n-well per unit of current.
 
