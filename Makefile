@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sprowl.toml
 VENV := build/venv
 
-.PHONY: all deps models layout layout-png extracted test thresholds signoff block copier-sweep ref-tc cmp-delay mvc-trim crossings clean
+.PHONY: all deps models layout layout-png plots extracted test thresholds signoff block copier-sweep ref-tc cmp-delay mvc-trim crossings clean
 
 all: test
 
@@ -41,6 +41,15 @@ build/layout/sprowl_mvc.mag: layout/sprowl_mvc.tcl spice/sprowl_mvc.spice script
 # pictures of the drawn blocks for doc/, outside CI; needs a Python with the klayout module
 layout-png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py
+
+# the datasheet's plots from the last `make signoff`, outside CI
+build/venv-doc/.installed: requirements-doc.txt
+	$(PYTHON) -m venv build/venv-doc
+	build/venv-doc/bin/python -m pip install --quiet --no-cache-dir -r requirements-doc.txt
+	touch $@
+
+plots: build/venv-doc/.installed
+	build/venv-doc/bin/python scripts/datasheet_plots.py
 
 # the reference's extraction with its parallel units merged, which the whole-IP rows simulate
 extracted: build/extracted_merged/sprowl_ref.spice

@@ -298,7 +298,7 @@ A fresh reviewer read ``doc/architecture.md`` with the requirements and the kit 
      - By hand: the start-up hold shrinks from 0.4 ms at ss, 0 C to 10 us at tt, 27 C faster than ``v2b``'s charging time, so on 10 V/ms at tt the comparator could see copies below 65 % and trip near 0.85 V.
      - would block pg_low_fast
      - None needed in the simulated IP: on fast ramps the copies run high, not low (t9 and s7 10 % above DC at 0.846 V on 10 V/ms at tt, ``startup``), and every code releases late.
-     - ``ramp_fast`` and ``rates_pg_low`` at every corner: ``pg`` at most 2.98 mV before the release at every corner (ci); at ss_cold the references overshoot and code 7 releases 6.1 ms after the start of the ramp, so the bench runs 15 ms (``signoff sim ... ramp_fast --corner ss_cold``).
+     - ``ramp_fast`` and ``rates_pg_low`` at every corner: ``pg`` at most 2.98 mV before the release at every corner (ci); at ss_cold the references overshoot and code 7 releases 6.0 ms after the start of the ramp, so the bench runs 15 ms (ci).
    * - U2
      - Code 4 drift exceeds 0.35 mV/C at tt and ss from the copier (cold copies pulled low by the comparator's gate) and the divider's n-well leakage (late at 70 C) alone.
      - blocks drift

@@ -3,11 +3,14 @@
 
 Slow devices with low capacitance at 0 C and fast devices with high capacitance at 70 C, both at
 1.8 V, where the sign-off's own corners pair them the other way. Each block is held to the
-target it was designed for; a miss is printed and makes the script exit with 1.
+target it was designed for, and the whole IP (every block as schematic) to the specification's
+rows on the 0.1 V/ms ramp; a miss is printed and makes the script exit with 1.
 """
 
 import concurrent.futures
+import contextlib
 import importlib.util
+import io
 import sys
 from pathlib import Path
 
@@ -58,9 +61,23 @@ def out(found, folder):
     return [("highest pg with out2 low (mV)", 1e3 * found["pg_max_v"], found["pg_max_v"] <= 0.1)]
 
 
+def whole(found, folder):
+    sys.path.insert(0, str(ROOT))
+    from sprowl import measure, post
+    table = measure.read_table(folder / "ramp.txt", post.ramp_columns())
+    with contextlib.redirect_stdout(io.StringIO()):
+        codes = post.all_codes(table)
+    figures = measure.summary(codes, [post.nominal(code) for code in post.CODES])
+    return [("codes released", figures["codes_released"], figures["codes_released"] == 8),
+            ("worst threshold error (%)", figures["worst_error_pct"], figures["worst_error_pct"] <= 6),
+            ("smallest step (mV)", figures["step_min_mv"], figures["step_min_mv"] >= 60),
+            ("largest step (mV)", figures["step_max_mv"], figures["step_max_mv"] <= 140),
+            ("highest pg before release (mV)", figures["pg_early_max_mv"], figures["pg_early_max_mv"] <= 100)]
+
+
 BENCHES = [("sprowl_ref", "ref_dc", ref), ("sprowl_mvc", "mvc_ramp", mvc), ("sprowl_sel", "sel_leak", sel),
            ("sprowl_div", "div_ramp", div), ("sprowl_cmp", "cmp_ramp", cmp), ("sprowl_gfd", "gfd_dc", gfd),
-           ("sprowl_out", "out_dc", out)]
+           ("sprowl_out", "out_dc", out), ("sprowl", "sprowl_slow", whole)]
 
 
 def judge(block, deck, job, check, corner, temp):

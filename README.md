@@ -20,7 +20,7 @@ sprowl is a nanowatt, programmable, glitch-free supply detector for an energy-ha
                                +-----+                               +-----+
 ```
 
-The comparator trips when `vdiv = 5 vdd / 18` rises through the selected copy `v2 (9 + code) / 18`, with `v2` = 0.500 V, so the threshold is `0.1 V x (9 + code)`. The blocks, their sizes and the changes from the reviewed plan are in `doc/architecture.md`.
+The comparator trips when `vdiv = 5 vdd / 18` rises through the selected copy `v2 (9 + code) / 18`, with `v2` = 0.500 V, so the threshold is `0.1 V x (9 + code)`. The blocks, their sizes and the changes from the reviewed plan are in `doc/architecture.md`, and what a user of the IP needs is in the datasheet, `doc/datasheet.md`.
 
 ## Results
 
@@ -35,7 +35,7 @@ Figures come from the runs named below, with `v2` = 0.500 V, on the schematic (`
 | highest pg before release, 0.1 V/ms | at most 100 mV | 0.87 mV (sch) | 0.87 mV (ci) | 29.1 mV at ff_hot (ci) | met |
 | edges, 0.1 V/ms | exactly 1 | 1 (sch) | 1 (ci) | 1 (ci) | met |
 | highest pg before release, 10 V/ms | at most 100 mV | | 1.07 mV (ci) | 2.98 mV at ff_hot (ci) | met |
-| edges, 10 V/ms | exactly 1 | | 1 (ci) | 1; code 7 at ss_cold releases about 6 ms after the start of the ramp (`signoff sim ... ramp_fast --corner ss_cold`) | met |
+| edges, 10 V/ms | exactly 1 | | 1 (ci) | 1; code 7 at ss_cold releases 6.0 ms after the start of the ramp (ci) | met |
 | code 4 drift, 0 to 70 C | at most 0.35 mV/C | 0.25 mV/C (sch) | 0.55 mV/C (ci) | 0.86 mV/C at ss_cold (ci) | open |
 | code 4 sigma, 30 samples at tt | at most 15 mV | 7.7 mV (run `full1`, copier and reference as schematic, before the final trims) | 10.7 mV (ci) | | met |
 | supply power at 1.8 V, pg high | at most 20 nW | 10.94 nW (sch) | 10.94 nW (ci) | | met |
@@ -46,7 +46,7 @@ Figures come from the runs named below, with `v2` = 0.500 V, on the schematic (`
 | project: pg and edges at 0.3, 1 and 3 V/ms | pg at most 100 mV, one edge | | 0.84 mV, 1 (ci) | 1.13 mV, 1 at ss_cold (ci) | met |
 | project: one edge with the supply held at the code 4 trip and input noise | exactly 1 | | 1 (ci) | 1 at ss_cold and ff_hot (ci) | met |
 
-Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. On 1 V/ms and faster ramps the release comes late, but at 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model and the datasheet are not built yet.
+Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. On 1 V/ms and faster ramps the release comes late, but at 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model is not built yet.
 
 ## Pins
 
@@ -113,7 +113,7 @@ make thresholds   # all eight codes on the 0.1 V/ms ramp at the typical corner, 
 make test         # the tests of the measurement code and the scripts
 ```
 
-`make signoff` runs every check of `signoff/sprowl.toml` at every corner, and `.ci/run` runs every configuration in `signoff/`, as CI does. What is not met yet is listed, with its best figure, in `signoff/pending`, which CI prints. `make layout` draws the laid-out blocks into `build/layout/`. The recorded sweeps are `make copier-sweep`, `make ref-tc`, `make cmp-delay` and `make mvc-trim`, whose results are kept in `doc/`. `make block DECK=tb/blocks/NAME.spice CORNER=ss TEMP=0` runs one block deck at one corner.
+`make signoff` runs every check of `signoff/sprowl.toml` at every corner, and `.ci/run` runs every configuration in `signoff/`, as CI does. What is not met yet is listed, with its best figure, in `signoff/pending`, which CI prints. `make layout` draws the laid-out blocks into `build/layout/`, `make layout-png` and `make plots` redraw the pictures in `doc/`, and `make crossings` runs every block at the crossings of process and capacitor corners (`doc/crossings.md`). The recorded sweeps are `make copier-sweep`, `make ref-tc`, `make cmp-delay` and `make mvc-trim`, whose results are kept in `doc/`. `make block DECK=tb/blocks/NAME.spice CORNER=ss TEMP=0` runs one block deck at one corner.
 
 | path | contents |
 |---|---|
