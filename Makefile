@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sprowl.toml
 VENV := build/venv
 
-.PHONY: all deps models layout layout-png plots extracted test thresholds signoff block copier-sweep ref-tc cmp-delay mvc-trim crossings clean
+.PHONY: all deps models layout layout-png plots extracted test thresholds signoff block copier-sweep ref-tc cmp-delay mvc-trim crossings model-sweep clean
 
 all: test
 
@@ -93,6 +93,9 @@ mvc-trim: deps models
 
 crossings: deps models
 	@$(call RECORD,scripts/crossings.py,crossings.md)
+
+model-sweep: deps models
+	@$(call RECORD,scripts/model_sweep.py,model.md)
 
 clean:
 	rm -rf build spec

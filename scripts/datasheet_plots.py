@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Draw the datasheet's plots into doc/ from the run folders of a whole sign-off run.
 
-    build/venv-doc/bin/python scripts/datasheet_plots.py [SPEC_FOLDER]
+    build/venv-doc/bin/python scripts/datasheet_plots.py [SPEC_FOLDER [MORE_SPEC_FOLDERS ...]]
 
 SPEC_FOLDER is the spec/ folder that `signoff run signoff/sprowl.toml` leaves, by default
-build/signoff/sprowl/spec. The plots name that run in their titles; the datasheet says which run
-it was.
+build/signoff/sprowl/spec. The model's thresholds come from its bench in that folder (tt) and in
+the spec/ folders of any `signoff sim ... model --corner C` runs given after it. The datasheet
+says which runs they were.
 """
 
 import re
@@ -55,23 +56,35 @@ def table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def model_runs(folders):
+    """Model thresholds by corner, from the command.log of every model bench in the folders."""
+    found = {}
+    for folder in folders:
+        for corner, _ in CORNERS:
+            log = folder / "model" / corner / "command.log"
+            if log.exists():
+                values = figures(log)
+                found[corner] = [need(values, f"model_threshold_code{code}_v", log) for code in range(8)]
+    if "tt" not in found:
+        raise PlotError("no model bench at tt in " + ", ".join(str(folder) for folder in folders))
+    return found
+
+
 def thresholds(spec, model):
     import matplotlib.pyplot as plt
     codes = np.arange(8)
+    nominal = 0.9 + 0.1 * codes
     fig, ax = plt.subplots(figsize=(5.0, 3.4))
-    ax.plot(codes, 0.9 + 0.1 * codes, color="0.6", linestyle=":", label="nominal")
+    ax.axhline(0.0, color="0.6", linestyle=":")
     for (corner, label), colour in zip(CORNERS, ("C0", "C1", "C3")):
         log = spec / "ramp_slow" / corner / "post.log"
         found = figures(log)
-        ax.plot(codes, [need(found, f"threshold_code{code}_v", log) for code in codes], "o-", color=colour,
-                markersize=4, label=f"transistors, {label}")
-        if model is not None:
-            log = model / corner / "post.log"
-            found = figures(log)
-            ax.plot(codes, [need(found, f"model_code{code}_v", log) for code in codes], "x--", color=colour,
-                    label=f"model, {label}")
+        measured = np.array([need(found, f"threshold_code{code}_v", log) for code in codes])
+        ax.plot(codes, 1e3 * (measured - nominal), "o-", color=colour, markersize=4, label=f"transistors, {label}")
+        if corner in model:
+            ax.plot(codes, 1e3 * (np.array(model[corner]) - nominal), "x--", color=colour, label=f"model, {label}")
     ax.set_xlabel("code")
-    ax.set_ylabel("threshold on the 0.1 V/ms ramp (V)")
+    ax.set_ylabel("threshold less nominal, 0.1 V/ms (mV)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -121,9 +134,9 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "sprowl" / "spec"
-    model = spec / "model"
     try:
-        plots = {"datasheet_thresholds.png": thresholds(spec, model if model.is_dir() else None),
+        model = model_runs([spec] + [Path(folder) for folder in argv[2:]])
+        plots = {"datasheet_thresholds.png": thresholds(spec, model),
                  "datasheet_drift.png": drift(spec),
                  "datasheet_release.png": release(spec)}
     except PlotError as error:

@@ -3,7 +3,8 @@
 .subckt sprowl_cmp vdd vss vdiv vsel vb out1
 
 * input pair, in the substrate so that its gate charge depends on the gate alone
-* W/L = 20 keeps VGS under 0.13 V at code 0 (ss, 0 C); 80 um^2 each for 0.6 mV sigma
+* W/L = 20 keeps VGS under 0.13 V at code 0 (ss, 0 C). 20 um^2 each gives 2.2 mV of offset
+* sigma; a larger gate takes more charge from the selected copy when the selector conducts.
 xm1 p1 vdiv tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=4 mult=4
 
 xm2 p2 vsel tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=4 mult=4

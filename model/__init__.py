@@ -1,0 +1,1 @@
+"""Threshold model of sprowl, fed by block simulations."""

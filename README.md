@@ -40,13 +40,13 @@ Figures come from the runs named below, with `v2` = 0.500 V, on the schematic (`
 | code 4 sigma, 30 samples at tt | at most 15 mV | 7.7 mV (run `full1`, copier and reference as schematic, before the final trims) | 10.7 mV (ci) | | met |
 | supply power at 1.8 V, pg high | at most 20 nW | 10.94 nW (sch) | 10.94 nW (ci) | | met |
 | reference start-up at 0.846 V, 10 V/ms | at least 99 % | 126.7 % (sch) | 128.0 % (ci) | 100.1 % at ff_hot (ci) | met |
-| model against transistors | at most 10 mV | | | | no model yet |
+| model against transistors | at most 10 mV | | 0.45 mV (model bench at tt, extracted) | | met |
 | stretch: code 4 sigma | at most 8 mV | 7.7 mV (full1) | 10.7 mV (ci) | | missed |
 | stretch: power at 1.8 V, ff, 70 C | at most 40 nW | | | 264 nW (ci) | missed |
 | project: pg and edges at 0.3, 1 and 3 V/ms | pg at most 100 mV, one edge | | 0.84 mV, 1 (ci) | 1.13 mV, 1 at ss_cold (ci) | met |
 | project: one edge with the supply held at the code 4 trip and input noise | exactly 1 | | 1 (ci) | 1 at ss_cold and ff_hot (ci) | met |
 
-Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. On 1 V/ms and faster ramps the release comes late, but at 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model is not built yet.
+Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. On 1 V/ms and faster ramps the release comes late, but at 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model (`model/`, `doc/model.md`) predicts every threshold from block simulations of the reference, the copier, the comparator and the divider at the same corner.
 
 ## Pins
 
@@ -113,7 +113,7 @@ make thresholds   # all eight codes on the 0.1 V/ms ramp at the typical corner, 
 make test         # the tests of the measurement code and the scripts
 ```
 
-`make signoff` runs every check of `signoff/sprowl.toml` at every corner, and `.ci/run` runs every configuration in `signoff/`, as CI does. What is not met yet is listed, with its best figure, in `signoff/pending`, which CI prints. `make layout` draws the laid-out blocks into `build/layout/`, `make layout-png` and `make plots` redraw the pictures in `doc/`, and `make crossings` runs every block at the crossings of process and capacitor corners (`doc/crossings.md`). The recorded sweeps are `make copier-sweep`, `make ref-tc`, `make cmp-delay` and `make mvc-trim`, whose results are kept in `doc/`. `make block DECK=tb/blocks/NAME.spice CORNER=ss TEMP=0` runs one block deck at one corner.
+`make signoff` runs every check of `signoff/sprowl.toml` at every corner, and `.ci/run` runs every configuration in `signoff/`, as CI does. What is not met yet is listed, with its best figure, in `signoff/pending`, which CI prints. `make layout` draws the laid-out blocks into `build/layout/`, `make layout-png` and `make plots` redraw the pictures in `doc/`, and `make crossings` runs every block at the crossings of process and capacitor corners (`doc/crossings.md`). The recorded sweeps are `make copier-sweep`, `make ref-tc`, `make cmp-delay`, `make mvc-trim` and `make model-sweep` (the model at every code and temperature), whose results are kept in `doc/`. `make block DECK=tb/blocks/NAME.spice CORNER=ss TEMP=0` runs one block deck at one corner.
 
 | path | contents |
 |---|---|
@@ -122,6 +122,7 @@ make test         # the tests of the measurement code and the scripts
 | `tb/` | the sign-off benches, plain ngspice decks; `tb/blocks/` holds the block benches and `tb/drawn/` those of the drawn blocks |
 | `sprowl/` | the measurements that turn a bench's waveforms into figures (`python3 -m sprowl.post`) |
 | `scripts/` | the copier's netlist generator, the block deck runner and the recorded sweeps |
+| `model/` | the threshold model and its sign-off bench (`tb/model/` holds its decks) |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | the tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | architecture, design review, design notes and sweep records |
@@ -137,6 +138,7 @@ make test         # the tests of the measurement code and the scripts
 | `drift` | code 4 on the slow ramp at 0 to 70 C in 10 C steps, box method |
 | `mismatch` | code 4 on a slow supply sweep (0.01 V/ms through the code 4 window), one mismatch sample a run |
 | `power` | supply current of every code averaged from 15 to 20 ms, `pg` high |
+| `model` | a command bench (`python3 -m model.bench`): block decks of `tb/model/` give `v2`, each code's copier error, the comparator's offset on the ramp and the divider's ratio, the model predicts each threshold, and the whole IP on the same ramp gives the transistors' thresholds; the worst difference over the eight codes in mV, and a noise estimate from `.noise` |
 | `startup` | `v2`, `v2b`, t9, t16, s0 and s7 when the supply reaches 0.846 V and when `out2` rises, on 1, 3 and 10 V/ms ramps, against their DC values |
 
 A threshold is the supply at the last rising crossing of `vdd(t)/2` by `pg`. Edges are crossings of `vdd(t)/2` with hysteresis at 0.3 and 0.7 `vdd(t)`, counted while `vdd(t)` is at least 0.3 V. Once `pg` has settled above 0.9 `vdd(t)`, a dip below it counts as a falling edge, and a `pg` that never settles there counts as not released. The early output is the highest `pg` until the supply reaches 0.94 of the nominal threshold, or until the final edge begins when that is later. The mismatch bench uses a slow transient rather than a DC sweep, because the DC sweep needed gmin stepping at every point and the comparator then fell on either branch.

@@ -76,3 +76,7 @@ Two identical references feed the IP. `v2` drives only the ladder's top and the 
 ![sprowl_ref](layout_sprowl_ref.png) ![sprowl_mvc](layout_sprowl_mvc.png) ![sprowl_sel](layout_sprowl_sel.png)
 
 The pictures are made by `make layout-png` (`scripts/layout_png.py`) from the GDS that `make layout` writes.
+
+## Model
+
+`model/` predicts each threshold from four block measurements at the same corner: `v2`, the copier's error for each code, the comparator's offset on the 0.1 V/ms ramp (which carries its delay) and the divider's ratio, with a noise estimate from `.noise` given beside it. The `model` bench of `signoff/sprowl.toml` runs those block decks (`tb/model/`) and the whole IP on the same ramp and prints the largest difference (`doc/model.md`).

@@ -76,12 +76,14 @@ Figures are from run `ci` (schematic blocks with the reference, copier and selec
 | glitch-free detector trip, rising | DC, 1.8 V | 0.745 V (ss, 0 C) | 0.746 V | 0.752 V (ff, 70 C) | `tb/blocks/gfd_dc.spice`, schematic |
 | comparator hysteresis, input | code 4 | 2.5 mV | 2.5 mV | 3.0 mV | `tb/blocks/cmp_dc.spice`, schematic |
 | comparator input noise, 1 Hz to 10 MHz | tt, 27 C and ss, 0 C | | 262 uV rms | 268 uV rms | `tb/blocks/cmp_noise.spice`, schematic, an estimate from `.noise` |
+| threshold noise at the supply, 0.1 V/ms | any code | 0.70 mV rms (ff, 70 C) | 0.81 to 0.85 mV rms (tt) | | `model` bench, an estimate from `.noise` |
+| model against transistors, worst code | 0.1 V/ms | | 0.45 mV (tt, 27 C) | 13.3 mV (ss, 0 C) | `model` bench, extracted |
 
 On the slow ramp every code releases inside its window at every corner and temperature. On 1 V/ms and faster ramps the release comes late, at a higher supply than the threshold, because the references overshoot and the copies follow them. At 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, inside their window. When cold the selected copy lags a few millivolts low, which is what sets the drift at ss.
 
 ![thresholds](datasheet_thresholds.png)
 
-Threshold against code at the three corners, 0.1 V/ms, run `ci` (transistors, extracted).
+Threshold less nominal against code at the three corners on the 0.1 V/ms ramp. Transistors from run `ci` (extracted). Model from the `model` bench (`signoff sim signoff/sprowl.toml model --corner C`, the same extracted blocks), which agrees within 0.45 mV at tt, 27 C, 8.5 mV at ff, 70 C and 13.3 mV at ss, 0 C; the specification's row is at tt, where it is met.
 
 ![drift](datasheet_drift.png)
 
@@ -91,7 +93,11 @@ Code 4 threshold against temperature at each process, run `ci` (transistors, ext
 
 A release of code 4 on the 0.1 V/ms and 10 V/ms ramps at tt, 27 C, run `ci` (transistors, extracted).
 
-The plots are made by `scripts/datasheet_plots.py` from the run folder that `signoff run signoff/sprowl.toml` leaves, with matplotlib from `requirements-doc.txt` (`make plots`).
+The plots are made by `scripts/datasheet_plots.py` from the run folder that `signoff run signoff/sprowl.toml` leaves and from `model` bench runs, with matplotlib from `requirements-doc.txt` (`make plots`).
+
+## Threshold model
+
+`model/` predicts each code's threshold as D (s(code) + copier error + comparator offset on the ramp), with s(code) = v2 (9 + code)/18, from block simulations of the reference, the copier, the comparator and the divider at the same corner (`doc/model.md`). `make model-sweep` runs it for every code from 0 to 70 C at tt, ss and ff on the schematic netlists: code 4 drifts 0.275 mV/C at tt and 0.534 mV/C at ss by the model. At ff, 27 C the model's own comparator deck saw `pg` chatter at code 5, where the 1 pF load pulls the supply 22 mV down through the bench's 1 kOhm, more than the comparator's hysteresis referred to the supply; that point has no figure.
 
 ## Layout
 

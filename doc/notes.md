@@ -89,6 +89,14 @@ The cold end sits low because the copies lag low when cold (S1), and the hot end
 
 What would close it: a selector that cannot take charge from the copy (a precharge that follows the selected share, or an input stage whose gate is part of every copy's ratio, without the moving sources that sank the try in `sprowl_mvc` above), and a divider with less n-well per unit of current.
 
+### Crossings of process and capacitor corners
+
+`make crossings` (`doc/crossings.md`) runs every block's shortest bench with slow devices and low capacitance at 0 C and with fast devices and high capacitance at 70 C, both at 1.8 V. With ss devices and low capacitance the copier's copies sit 8.9 mV high at 0.94 of their thresholds and the divider's ratio is 0.9 % low on the ramp, because the MIMs shrink against the junctions whose charge they were trimmed to cancel. Both errors make the release late, and the whole IP (every block as schematic) still meets every row of the slow ramp there: 1.88 % worst threshold error, where the cold lag of the copies and these two errors partly cancel. The case stays listed in `signoff/pending`.
+
+### Supply dip at the release
+
+The model's comparator deck, with `vsel` held ideal, made three `pg` transitions at code 5 at ff, 27 C (`make model-sweep`): the output stage charges the 1 pF load through the bench's 1 kOhm and pulls the supply 22 mV down, about 6 mV at `vdiv`, more than the 2.5 mV of hysteresis. The whole IP makes one edge at every sign-off corner and temperature, where the copies do not sit still against the supply, but ff at 27 C is not one of them, so this stays open.
+
 ## Benches
 
 **DC sweeps under the sign-off's options.** With the sign-off's ngspice settings every DC point of the whole IP needs gmin stepping, about 3 s a point. The probe sweeps of `ramp_slow` and `startup` are kept to 11 points.
