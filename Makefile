@@ -28,14 +28,14 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 DRAWN := sprowl_sel sprowl_mvc sprowl_ref
 layout: $(DRAWN:%=build/layout/%.mag)
 
+DRAW = @mkdir -p build/layout; $(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+
 build/layout/%.mag: layout/%.tcl spice/%.spice
-	@mkdir -p build/layout
-	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	$(DRAW)
 
 # the copier's junction cell must carry the wells as drawn
-build/layout/sprowl_mvc.mag: layout/sprowl_mvc.tcl spice/sprowl_mvc.spice scripts/mvc_netlist.py
-	@mkdir -p build/layout
-	$(MAGIC) layout/sprowl_mvc.tcl > build/layout/sprowl_mvc.log 2>&1 || { tail -n 20 build/layout/sprowl_mvc.log; exit 1; }
+build/layout/sprowl_mvc.mag: build/layout/%.mag: layout/%.tcl spice/%.spice scripts/mvc_netlist.py
+	$(DRAW)
 	$(PYTHON) scripts/mvc_netlist.py --wells build/layout/sprowl_mvc.wells
 
 # pictures of the drawn blocks for doc/, outside CI; needs a Python with the klayout module
@@ -75,7 +75,7 @@ block: deps models
 	$(VENV)/bin/python scripts/block.py $(DECK) --corner $(CORNER) --temp $(TEMP)
 
 # Recorded sweeps, outside CI. The record keeps a failed run too, with its exit status.
-RECORD = { echo "Made by \`make $@\` on the schematic netlists in spice/."; echo; \
+RECORD = { echo "Made by \`make $@\` on $(or $(3),the schematic netlists in spice/)."; echo; \
 	$(VENV)/bin/python $(1) 2>&1; status=$$?; echo; echo "Exit status: $$status."; } > build/$@.md; \
 	status=$$(tail -n 1 build/$@.md | tr -dc 0-9); mv build/$@.md doc/$(2); exit $$status
 
@@ -89,7 +89,7 @@ cmp-delay: deps
 	@$(call RECORD,scripts/cmp_delay.py,cmp_delay.md)
 
 mvc-trim: deps models
-	@$(call RECORD,scripts/mvc_trim.py --extracted,mvc_trim.md)
+	@$(call RECORD,scripts/mvc_trim.py --extracted,mvc_trim.md,the copier extracted from its layout and the other netlists in spice/)
 
 crossings: deps models
 	@$(call RECORD,scripts/crossings.py,crossings.md)

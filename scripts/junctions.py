@@ -11,6 +11,7 @@ kit has it. The copy is made from $PDK_ROOT at build time and never committed.
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,7 +54,12 @@ def main(quiet=False):
         print(f"junctions: {error}", file=sys.stderr)
         return 1
     TARGET.parent.mkdir(parents=True, exist_ok=True)
-    TARGET.write_text(text)
+    # Block runs in parallel threads call this before each deck: rewrite only a changed copy,
+    # and by rename, so that no ngspice run reads a half-written file.
+    if not TARGET.exists() or TARGET.read_text() != text:
+        partial = TARGET.with_name(f"{TARGET.name}.{os.getpid()}.{threading.get_ident()}")
+        partial.write_text(text)
+        os.replace(partial, TARGET)
     if not quiet:
         print(TARGET.relative_to(ROOT), file=sys.stderr)
     return 0

@@ -102,8 +102,6 @@ def copy_names():
 def netlist():
     taps = ["vss"] + [f"t{k}" for k in range(1, STEPS)] + ["v2"]
     copies = copy_names()
-    ladder_well = well(LADDER)
-    follower_well = well(FOLLOWER)
     lines = [
         "* sprowl_mvc: 18-unit ladder on v2 and an anchored NMOS copier column, written by scripts/mvc_netlist.py",
         f".subckt sprowl_mvc {' '.join(PORTS)}",
@@ -133,23 +131,16 @@ def netlist():
               "* k : 18 - k, less its p-well junction in sprowl_mvc_wells, so on any ramp the node",
               "* sits at its share of v2b while the ladder and column are far too weak to move it",
               "* when cold."]
-    tap_junction = JUNCTION_SHARE * zero_bias_ff(*ladder_well)
-    copy_junction = JUNCTION_SHARE * zero_bias_ff(*follower_well)
     tap_totals, copy_totals = node_totals()
-    for k in range(1, STEPS):
-        share = k / STEPS
-        total = tap_totals[k]
-        up = total * share - tap_junction + TAP_TRIM[k]
-        down = total * (1 - share) - TAP_TRIM[k]
-        lines.append(mim(f"xtu{k}", "v2b", taps[k], up))
-        lines.append(mim(f"xtd{k}", taps[k], "vss", down))
-    for k in range(1, STEPS):
-        share = k / STEPS
-        total = copy_totals[k]
-        up = total * share - copy_junction + COPY_TRIM[k]
-        down = total * (1 - share) - COPY_TRIM[k]
-        lines.append(mim(f"xcu{k}", "v2b", copies[k], up))
-        lines.append(mim(f"xcd{k}", copies[k], "vss", down))
+    for prefix, nodes, totals, size, trims in (("xt", taps, tap_totals, LADDER, TAP_TRIM),
+                                               ("xc", copies, copy_totals, FOLLOWER, COPY_TRIM)):
+        junction = JUNCTION_SHARE * zero_bias_ff(*well(size))
+        for k in range(1, STEPS):
+            share = k / STEPS
+            up = totals[k] * share - junction + trims[k]
+            down = totals[k] * (1 - share) - trims[k]
+            lines.append(mim(f"{prefix}u{k}", "v2b", nodes[k], up))
+            lines.append(mim(f"{prefix}d{k}", nodes[k], "vss", down))
 
     lines += ["", ".ends sprowl_mvc", ""]
     return "\n".join(lines)

@@ -1,4 +1,4 @@
-Made by `make mvc-trim` on the schematic netlists in spice/.
+Made by `make mvc-trim` on the copier extracted from its layout and the other netlists in spice/.
 
 | node | tap error (mV) | copy error (mV) |  (tt, 27 C, 0.1 V/ms, extracted)
 |---|---|---|
