@@ -297,7 +297,7 @@ A fresh reviewer read ``doc/architecture.md`` with the requirements and the kit 
    * - U1
      - By hand: the start-up hold shrinks from 0.4 ms at ss, 0 C to 10 us at tt, 27 C faster than ``v2b``'s charging time, so on 10 V/ms at tt the comparator could see copies below 65 % and trip near 0.85 V.
      - would block pg_low_fast
-     - None needed in the simulated IP: on fast ramps the copies run high, not low (t9 and s7 10 % above DC at 0.846 V on 10 V/ms at tt, ``startup``), and every code releases late.
+     - None needed in the simulated IP: on fast ramps the copies run high, not low (t9 and s7 10 % above DC at 0.846 V on 10 V/ms at tt, ``startup``), and no code releases below 0.94 of its threshold.
      - ``ramp_fast`` and ``rates_pg_low`` at every corner: ``pg`` at most 2.98 mV before the release at every corner (ci); at ss_cold the references overshoot and code 7 releases 6.0 ms after the start of the ramp, so the bench runs 15 ms (ci).
    * - U2
      - Code 4 drift exceeds 0.35 mV/C at tt and ss from the copier (cold copies pulled low by the comparator's gate) and the divider's n-well leakage (late at 70 C) alone.
@@ -324,3 +324,21 @@ A fresh reviewer read ``doc/architecture.md`` with the requirements and the kit 
      - verification gap
      - The mismatch bench is not a DC sweep: it is the whole IP on a 0.01 V/ms transient through the code 4 window, so both references, the ratio capacitors (whose kit model carries its own mismatch term) and the comparator take part.
      - ``mismatch``: 10.7 mV over 30 samples at tt with the drawn blocks extracted (ci), 7.7 mV with the copier and reference as schematic before the final trims (full1); the 8 mV stretch row is missed.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its figure
+   * - V1
+     - A ramp soon after a power-down lifts ``pg`` above 100 mV; at 70 C some 10 V/ms releases come a little below threshold.
+     - documents
+     - The README and datasheet state both.
+     - None: no project bench cycles the supply.

@@ -46,7 +46,7 @@ Figures come from the runs named below, with `v2` = 0.500 V, on the schematic (`
 | project: pg and edges at 0.3, 1 and 3 V/ms | pg at most 100 mV, one edge | | 0.84 mV, 1 (ci) | 1.13 mV, 1 at ss_cold (ci) | met |
 | project: one edge with the supply held at the code 4 trip and input noise | exactly 1 | | 1 (ci) | 1 at ss_cold and ff_hot (ci) | met |
 
-Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. On 1 V/ms and faster ramps the release comes late, but at 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model (`model/`, `doc/model.md`) predicts every threshold from block simulations of the reference, the copier, the comparator and the divider at the same corner.
+Every code releases inside its window at every corner and temperature on the 0.1 V/ms ramp. At 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, still inside their window. The drift row is open: when cold the selected copy lags a few millivolts low, because the comparator's input gate takes its charge from the copy when the selector starts to conduct, and at 70 C the divider's n-well leakage makes the release late. `doc/design_review.rst` keeps each finding with its test, and `doc/notes.md` the failures met on the way and the attempts on the open row. The Python threshold model (`model/`, `doc/model.md`) predicts every threshold from block simulations of the reference, the copier, the comparator and the divider at the same corner.
 
 ## Pins
 
@@ -68,7 +68,7 @@ Every code releases inside its window at every corner and temperature on the 0.1
 | 6 | 1 1 0 | 1.5 V |
 | 7 | 1 1 1 | 1.6 V |
 
-The IP is specified for a supply that ramps from 0 V to a final 1.8 to 1.95 V at 0.1 to 10 V/ms, over 0 to 70 C. `pg` stays low until the selected threshold and then makes one rising edge. On a fast ramp the release may come late, at a higher supply than the threshold, but never early. There is no falling threshold: once released, `pg` stays high while the supply does.
+The IP is specified for a supply that ramps from 0 V to a final 1.8 to 1.95 V at 0.1 to 10 V/ms, over 0 to 70 C, and the limits on `pg` hold for a ramp that starts from a discharged circuit. A ramp that starts soon after a power-down fails the specification's 100 mV limit on `pg`, because `pg` and the glitch-free detector's output keep their charge while the supply is at 0 V, longest when cold; no minimum time at 0 V is given. From a discharged circuit `pg` stays low until the selected threshold and then makes one rising edge. On a fast ramp the release may come late, at a higher supply than the threshold, and at 70 C it can come a little below the threshold, inside its window. There is no falling threshold: once released, `pg` stays high while the supply does.
 
 ## Using it
 

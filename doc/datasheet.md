@@ -51,6 +51,7 @@ Thresholds are on the 0.1 V/ms ramp through 1 kOhm with 1 pF on `pg`, over tt, 2
 | parameter | range |
 |---|---|
 | supply, while charging | 0 V up to the final supply |
+| supply before a ramp | 0 V with the circuit discharged; the limits on `pg` hold only then. A ramp that starts soon after a power-down fails the specification's 100 mV limit on `pg`, because `pg` and the glitch-free detector's output keep their charge while the supply is at 0 V, longest when cold. No minimum time at 0 V is given. |
 | final supply | 1.8 to 1.95 V |
 | supply ramp | 0.1 to 10 V/ms |
 | temperature | 0 to 70 C |
@@ -79,7 +80,7 @@ Figures are from run `ci` (schematic blocks with the reference, copier and selec
 | threshold noise at the supply, 0.1 V/ms | any code | 0.70 mV rms (ff, 70 C) | 0.81 to 0.85 mV rms (tt) | | `model` bench, an estimate from `.noise` |
 | model against transistors, worst code | 0.1 V/ms | | 0.45 mV (tt, 27 C) | 13.3 mV (ss, 0 C) | `model` bench, extracted |
 
-On the slow ramp every code releases inside its window at every corner and temperature. On 1 V/ms and faster ramps the release comes late, at a higher supply than the threshold, because the references overshoot and the copies follow them. At 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, inside their window. When cold the selected copy lags a few millivolts low, which is what sets the drift at ss.
+On the slow ramp every code releases inside its window at every corner and temperature. On fast ramps the release comes late when cold and at 27 C, at a higher supply than the threshold, because the references overshoot and the copies follow them; at 70 C it can come a little below the threshold, inside its window. At 0.3 V/ms at ss, 0 C codes 3 to 7 release up to 4.8 % early, inside their window. When cold the selected copy lags a few millivolts low, which is what sets the drift at ss.
 
 ![thresholds](datasheet_thresholds.png)
 
